@@ -1,0 +1,1 @@
+"""Elvane: CML and protection cells for IHP SG13G2."""
