@@ -1,0 +1,38 @@
+# Writes the LEF abstract of one cell from its GDS with Magic.
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc elvane/lef.tcl GDS CELL CLASS OUTDIR
+
+set gds [lindex $argv end-3]
+set cell [lindex $argv end-2]
+set class [lindex $argv end-1]
+set outdir [lindex $argv end]
+
+proc fail {message} {
+    puts stderr "lef.tcl: $message"
+    exit 1
+}
+
+if {![file exists $gds]} { fail "no layout $gds" }
+
+gds readonly true
+gds rescale false
+if {[catch {gds read $gds} message]} { fail "cannot read $gds: $message" }
+if {[lsearch [cellname list allcells] $cell] < 0} { fail "$gds has no cell $cell" }
+load $cell
+select top cell
+
+# pin labels become ports; the supplies get their use, every port is inout
+port makeall
+for {set index [port first]} {$index >= 0} {set index [port $index next]} {
+    set name [port $index name]
+    port $name class inout
+    switch -- $name {
+        VDD { port $name use power }
+        VSS { port $name use ground }
+        default { port $name use signal }
+    }
+}
+property LEFclass $class
+
+file mkdir $outdir
+if {[catch {lef write [file join $outdir $cell.lef] -pinonly} message]} { fail "lef write: $message" }
+quit -noprompt

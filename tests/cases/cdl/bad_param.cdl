@@ -1,0 +1,3 @@
+.SUBCKT elvane_secprot PAD CORE VDD VSS
+XR1 PAD CORE VSS rsil w=2u l=
+.ENDS

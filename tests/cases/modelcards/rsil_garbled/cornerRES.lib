@@ -1,0 +1,3 @@
+.LIB res_typ
+  .param rsh_rsil = 7.0
+.ENDL res_typ

@@ -1,0 +1,10 @@
+* Two analyses, the first at 50 C
+X1 a 0 load
+V1 a 0 dc {vdd}
+.control
+option temp=50
+op
+option temp=27
+op
+.endc
+.end
