@@ -267,16 +267,18 @@ def rsil_cap_ff(w, l, bends=0, folder=None):
     return 2 * (card.ca * area + card.cp * perimeter) * 1e15
 
 
-def secprot_cpad_ff(vdd, rsil_w, rsil_l, dantenna=(5.0, 5.0), dpantenna=(5.0, 5.0), pad=0.9, folder=None):
+def secprot_cpad_ff(vdd, resistors, dantenna=(5.0, 5.0), dpantenna=(5.0, 5.0), pad=0.9, folder=None):
     """Capacitance at PAD of elvane_secprot at low frequency, in fF, from the 27 C cards.
 
     CORE follows PAD through the resistor, so dantenna is reverse-biased by the pad voltage and dpantenna
-    by vdd less it. Included: both diodes' area and perimeter junctions and the rsil's own capacitance
-    (ca and cp). Not included: the diodes' corner cards, which carry none, and wiring. Diode sizes are
-    (w, l) in um.
+    by vdd less it. Included: both diodes' area and perimeter junctions and each rsil run's own capacitance
+    (ca and cp). Not included: the diodes' corner cards, which carry none, and wiring. Resistors are a list
+    of (w, l) runs in um, diode sizes (w, l) in um.
     """
     if not 0 <= pad <= vdd:
         raise ValueError(f"PAD at {pad} V is outside 0 to vdd ({vdd} V)")
+    if not resistors:
+        raise ValueError("elvane_secprot has at least one rsil run")
     total = junction_cap_ff("dantenna", *antenna_size(*dantenna), vr=pad, folder=folder)
     total += junction_cap_ff("dpantenna", *antenna_size(*dpantenna), vr=vdd - pad, folder=folder)
-    return total + rsil_cap_ff(rsil_w, rsil_l, folder=folder)
+    return total + sum(rsil_cap_ff(w, l, folder=folder) for w, l in resistors)

@@ -13,9 +13,10 @@ def test_secprot_schematic():
     assert cell.ports == ["PAD", "CORE", "VDD", "VSS"]
     resistor = cell.device("XR1")
     assert resistor.model == "rsil"
-    assert resistor.nodes == ["PAD", "CORE", "VSS"]
+    assert resistor.nodes == ["PAD", "MID", "VSS"]
+    assert cell.device("XR2").nodes == ["MID", "CORE", "VSS"]
     assert resistor.size("w") == pytest.approx(2.0)
-    assert resistor.size("l") == pytest.approx(27.56)
+    assert resistor.size("l") == pytest.approx(13.13)
     assert cell.device("XD1").nodes == ["VSS", "CORE"]
     assert cell.device("XD2").nodes == ["CORE", "VDD"]
 

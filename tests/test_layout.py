@@ -44,9 +44,10 @@ def test_labels_are_the_ports(secprot):
 def test_resistor_body_follows_schematic(secprot):
     _, drawn = secprot
     body = region(drawn, "RES")
-    assert body.count() == 1
-    box = body.bbox()
-    assert (box.width() * 0.001, box.height() * 0.001) == pytest.approx((27.56, 2.0))
+    assert body.count() == 2
+    for run in body.each():
+        box = run.bbox()
+        assert (box.width() * 0.001, box.height() * 0.001) == pytest.approx((13.13, 2.0))
 
 
 def test_diodes_follow_schematic(secprot):

@@ -63,11 +63,11 @@ def test_reverse_bias_limit():
 
 
 def test_pad_limits():
-    assert modelcard.secprot_cpad_ff(1.2, 2, 27.56, pad=1.2, folder=KIT_MODELS) > 0
-    assert modelcard.secprot_cpad_ff(1.2, 2, 27.56, pad=0, folder=KIT_MODELS) > 0
+    assert modelcard.secprot_cpad_ff(1.2, [(2, 13.13), (2, 13.13)], pad=1.2, folder=KIT_MODELS) > 0
+    assert modelcard.secprot_cpad_ff(1.2, [(2, 13.13), (2, 13.13)], pad=0, folder=KIT_MODELS) > 0
     for pad in (1.201, -0.001):
         with pytest.raises(ValueError, match="outside"):
-            modelcard.secprot_cpad_ff(1.2, 2, 27.56, pad=pad, folder=KIT_MODELS)
+            modelcard.secprot_cpad_ff(1.2, [(2, 13.13), (2, 13.13)], pad=pad, folder=KIT_MODELS)
 
 
 def test_size_limits():

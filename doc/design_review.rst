@@ -1,0 +1,289 @@
+Design review
+=============
+
+Before any design work the Elvane plan was given, together with the requirements, to
+reviewers who had no part in it. Their task was to break it. They worked concrete cases
+through the plan at the worst corner with real loads, recomputed its budgets, and
+reported only faults they could show, each with its failing case. Findings that two
+reviewers made are merged into one row. The plan was then fixed, and no limit of the
+specification was eased to do so.
+
+Each row gives the failing case, its severity, the fix (or the reason for none) and the
+test or run that covers it. The parts are built in the order of Elvane architecture,
+section Order of work, and only step 1 (the skeleton and elvane_secprot) is under way.
+A row whose part is not built yet names the step that brings its test, and the finding
+stays on the pending list until that test runs.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 32 18
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - high
+     - With a plain 100 ns RC timer the clamp gate falls about 70 ns into the HBM-like
+       pulse, while two thirds of its charge is still to come. VDD then climbs to about
+       7 V near 0.6 us (reviewers' decks, lv and hv devices, tt and ss). No single time
+       constant serves both the 1 us ramp (it must stay under 0.3 us) and the pulse (it
+       must exceed 1 us). Elvane architecture, section The central five.
+     - A hold stage takes the place of the SCR's own latching. While GATE is high a
+       feedback device keeps the timer node low, and a second, slower timer releases it
+       after at least 1 us. The HBM bench runs for 2 us and reports the highest VDD over
+       the whole run.
+     - rcclamp.hbm_vdd_peak_v at both CI corners. Step 4, pending.
+   * - DR2
+     - high
+     - The study's error rows had only a maximum, but the error of a series R and C is
+       always negative (-0.017% at 10 MHz, -90% at 2.5 GHz for every dantenna size,
+       because the model's rs times Cj is 205 ps). A row could then be met only by being
+       negative, which signoff fails. The rows also ran at the slow corner, where Cj at
+       125 C is about 10% above the 27 C card values that the formula uses. Elvane
+       architecture, section The ESD capacitance study.
+     - The rows are judged on both sides (-5 to 5), on the typical corner only, with the
+       reason written. The 2.5 GHz rows stay binding and are on the pending list with
+       the model's series resistance as the cause.
+     - esd_study rows, and a unit test of the S-to-Y conversion against the analytic
+       series RC. Step 5, pending.
+   * - DR3
+     - medium
+     - Below a VDD of about 0.45 V both inverter devices are subthreshold while 0.54 pF
+       of clamp gate-drain capacitance pushes 0.65 uA into GATE. GATE rose to 0.175 V and
+       the clamp drew 6.9 uA at tt 27 C (62 uA at 125 C). The bench as planned also read
+       the replica only at the instant of the gate peak, which misses the top of the
+       ramp. Elvane architecture, section The central five.
+     - The inverter's NMOS is sized to sink the gate-drain current at VDD = 0.3 V. The
+       replica is driven continuously from v(GATE) and v(VDD), and the bench prints its
+       largest current over the ramp and 1 us after it.
+     - rcclamp.ramp_leak_ua, and a unit test of the replica readout against a hand
+       calculation. Step 4, pending.
+   * - DR4
+     - medium
+     - The ramp row was binding only at tt 27 C and ss 125 C, the two least leaky of the
+       hot cases. A 1.5 mm lv clamp leaks about 5 uA at 125 C on the typical corner,
+       which the requirement that the lane works hot rules out. Elvane architecture,
+       section Specification rows.
+     - The ramp row is binding at 27 C and 125 C at both CI corners, which makes the
+       clamp device an sg13_hv_nmos.
+     - rcclamp.ramp_leak_ua at its temperatures. Step 4, pending.
+   * - DR5
+     - medium
+     - The clamp was sized at the typical corner. At ss 125 C a 6 mm hv NMOS carries only
+       0.75 to 0.9 A at 2.0 V, and a 1.5 mm lv NMOS reaches 1.95 V with no wire
+       resistance at all, while one square of Metal1 costs 0.14 V at 1.3 A. Elvane
+       architecture, section The central five.
+     - The clamp is sized at ss 125 C on an extraction that includes wire resistance
+       (about 10 mm of hv width), and its supplies come down from Metal5 on wide metal.
+     - The rcclamp HBM bench at the slow corner on its rc extraction. Step 4, pending.
+   * - DR6
+     - medium
+     - At ss -40 C the buffer's tail node was estimated at 0.20 V and a latch with a
+       stacked clock pair at 0.14 V. A minimum-length tail copying a reference at 0.5 V
+       then loses about 25% of its current to DIBL, which breaks the 270 mV swing
+       floor. The bias current row had about 5% of room once the resistor corner was
+       counted. Elvane architecture, section Process and operating conditions.
+     - Tails use L = 0.5 um, the bias reference is a replica of the tail at the tail's
+       own drain voltage, and the bias current row allows 160 to 240 uA for the
+       reference resistor's corner. The source followers added here for two-level cells
+       are withdrawn by R2-1.
+     - Swing rows at ss -40 C, and each CML bench prints its tail node voltage. Steps 2
+       and 3, pending.
+   * - DR7
+     - medium
+     - The slice drew NWell from the middle line and stopped it at the side edges. Kit
+       cells start NWell at y = 1.595 to 1.75 um and overhang the edge by 0.24 um, and
+       their pSD overhangs by 0.07 um. An N+ region drawn clean to the slice outline
+       breaks NW.d beside sg13g2_inv_1 (0.17 um against 0.31 um), and an rppd near the
+       edge breaks EXTB.c. Elvane architecture, section The slice.
+     - NWell runs from y = 1.75 um with the kit's 0.24 um overhang, N+ Activ and
+       EXTBlock keep out of the side edges, and abutment is judged against
+       sg13g2_inv_1 and sg13g2_dlhq_1 as well.
+     - signoff abutment of the row cells with the named kit cells. The slice constants
+       come with step 1, the first row cells with step 2, pending.
+   * - DR8
+     - medium
+     - The measured tables were to come from benches that only ``signoff run``
+       executes, after the views are written, so the committed tables could not be
+       rebuilt before the run that compares them. Elvane architecture, section Views
+       and where they come from.
+     - The tables come from the project's own characteriser in ``make views``, on the
+       netlist that ``signoff extract`` writes. signoff's specification rows measure
+       the same figures again with their own benches.
+     - signoff's check of committed views against rebuilt ones, for the tables. Step 2,
+       pending.
+
+Two watch items came without a failing case. A lane bench that carried the clamp's
+extracted fingers would take 5 to 15 minutes a corner, so the lane bench leaves the
+clamp out, and the clamp's own benches cover it. The rise-plus-fall energy of a
+constant-current CML cell is close to zero, so signoff's energy comparison compares two
+small numbers. If it fails on that, the row goes on the pending list with both measured
+values, and no comparison is switched off.
+
+Second review
+-------------
+
+A second review read the fixed plan and the specification and found the two cases
+below on paper. Each was then run as the shortest ngspice deck that shows it, with the
+kit's models, one thread per run. The decks are kept under ``tests/cases/review``, and
+every figure here names the deck that produced it. The logs of these runs are not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 32 18
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R2-1
+     - high
+     - The plan gave every two-level cell (latch, AND, XOR, mux, divider) source
+       followers that shift its lower-level inputs down by about 0.2 V to restore tail
+       headroom. Lowering the clock gate lowers the node that the tail hangs from, so it
+       takes headroom away. In r2_1_latch_headroom.cir (ss, 1.08 V, -40 C, D and CLK
+       high) an ideal 0.2 V shift drops the latch tail from 0.202 V to 0.109 V and its
+       current from 200 to 155 uA (swing 231 mV), and a real NMOS follower drops 0.73 V
+       and leaves the latch with 0.02 uA. Widening one tail on the shared VBN raises its
+       current to 340 uA and lowers its tail to 0.128 V. The case's figure of 0.14 V
+       for the unshifted tail is pessimistic, as the simulated worst is 0.173 V. Elvane
+       architecture, section Process and operating conditions.
+     - The followers are removed, and the lower-level inputs take the CML level
+       unshifted. The suggested fix (replica held at 0.14 V, wide tails, wider pairs)
+       was run and fails, because every tail that sits above the replica's drain runs
+       hot. A replica held at a fixed 0.20 V, the plan's figure, fails the same way at
+       the typical corner. The bias replica is therefore a stack of a data device and a clock
+       device, gates at VDD, over the replica tail, so that its drain follows the
+       stacked tails. Tails stay at L = 0.5 um and W = 8 um, and pairs at 4 um.
+       The latch bench runs at ss -40 C before elvane_bias is frozen.
+     - r2_1_latch_headroom.cir, r2_1_fix_corners_ss.cir and r2_1_fix_corners_tt.cir
+       (results below). Later cmlbuf_2 and cmllat_2 swing rows at ss -40 C, the tail
+       node that each CML bench prints, and bias.itail_ua. Steps 2 and 3, pending.
+   * - R2-2
+     - high
+     - The HBM bench puts 100 pF of rail capacitance beside the clamp, and the lane
+       contains no such capacitance. Until the clamp conducts, the pulse charges
+       whatever sits on the rail. In r2_2_hbm_rail_charge.cir a bare 100 pF reaches
+       2.0 V 1.754 ns into the pulse and a bare 20 pF after 0.784 ns, equal to the
+       case's formula to four digits. A 10 mm sg13_hv_nmos by itself adds only 3.4 to
+       4.5 pF with its gate low and 8.5 to 9.4 pF with its gate on VDD below threshold
+       (r2_2_clamp_capacitance.cir, tt 27 C), so the lane may hold well under 20 pF.
+       A clamp whose inverter is fast enough for the bench can then be too slow in the
+       lane. Elvane architecture, sections Specification rows and The lane macro.
+     - Each HBM row runs twice at each corner, once with 100 pF beside the cell and
+       once with nothing beside the extracted clamp, which is the only capacitance the
+       lane guarantees. rcclamp.hbm_vdd_peak_v reports the higher peak and
+       rcclamp.hbm_share_pct the lower share of the two runs. The lane gets no
+       decoupling cell.
+     - r2_2_hbm_rail_charge.cir and r2_2_clamp_capacitance.cir. Later both HBM runs of
+       the rcclamp rows at both CI corners. Step 4, pending.
+
+The R2-1 runs use ideal 1.5 kohm loads, so the swing follows the tail current and the
+steering of the pair, and ideal 200 uA for the replica. Currents are compared with an
+ideal 200 uA tail. The data crossing (D and D_N both at VDD - 0.15 V) is the worst
+headroom state, and the clock crossing is where the shifted clock loses most.
+
+.. list-table:: R2-1 at ss, 1.08 V, -40 C (r2_1_latch_headroom.cir)
+   :header-rows: 1
+   :widths: 34 14 12 16 12 12
+
+   * - Latch variant
+     - Data pair source (V)
+     - Tail (V)
+     - Tail current (uA)
+     - Change
+     - Swing (mV)
+   * - Plan, clock unshifted, D and CLK high
+     - 0.289
+     - 0.202
+     - 200.4
+     - +0.2%
+     - 295
+   * - Plan, clock unshifted, data crossing
+     - 0.237
+     - 0.173
+     - 192.1
+     - -3.9%
+     -
+   * - Clock lowered by an ideal 0.2 V, D and CLK high
+     - 0.313
+     - 0.109
+     - 155.1
+     - -22.4%
+     - 231
+   * - Clock lowered by an ideal 0.2 V, clock crossing
+     - 0.398
+     - 0.070
+     - 114.3
+     - -42.9%
+     - 164
+   * - Clock through NMOS followers (2 um, 50 uA), D and CLK high
+     - 0.661
+     - 0.000
+     - 0.02
+     - -100%
+     - 0
+   * - Latch tail twice as wide on the plan's VBN, D and CLK high
+     - 0.229
+     - 0.128
+     - 340.1
+     - +70%
+     - 475
+   * - Suggested fix (replica at 0.14 V, 32 um tail, 8 um pairs), D and CLK high
+     - 0.355
+     - 0.285
+     - 225.7
+     - +12.8%
+     - 337
+
+.. list-table:: R2-1 bias over temperature, -40, 27 and 125 C, three input states (r2_1_fix_corners_ss.cir at 1.08 V, r2_1_fix_corners_tt.cir at 1.20 V)
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Bias and cell
+     - ss current (uA)
+     - ss swing (mV)
+     - tt current (uA)
+     - tt swing (mV)
+   * - Replica at a fixed 0.20 V, latch
+     - 192 to 217
+     - 295 to 314
+     - 216 to 252
+     - 317 to 361
+   * - Suggested fix, latch with 8 um pairs
+     - 219 to 246
+     - 332 to 363
+     - 240 to 263
+     - 364 to 386
+   * - Suggested fix, latch with 4 um pairs
+     - 206 to 231
+     - 310 to 334
+     - 229 to 252
+     - 336 to 361
+   * - Stacked replica, latch
+     - 192 to 204
+     - 283 to 296
+     - 198 to 201
+     - 276 to 297
+   * - Stacked replica, buffer
+     - 205 to 224
+     - 295 to 309
+     - 202 to 207
+     - 275 to 298
+
+With the stacked replica every current is within the bias row's 160 to 240 uA and every
+swing within the specification's 270 to 330 mV. The margin is thin at tt 125 C (275 mV
+for the buffer), where a 4 um pair driven with 300 mV no longer steers all of its tail
+current. These runs do not cover the resistor corner, the ff corner or the cells'
+speed, which the cell benches of steps 2 and 3 measure.
+
+Review of the changed plan
+--------------------------
+
+The cases found in the review of the changed plan are listed below.

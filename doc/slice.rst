@@ -1,0 +1,99 @@
+The slice
+=========
+
+Every Elvane row cell is drawn on the kit's own standard-cell site, so that it abuts
+sg13g2_stdcell cells and OpenROAD places and routes it with the stock ihp-sg13g2 platform.
+A cell is one row high, its width is a whole number of sites, and it carries the same
+supply rails and NWell as the kit's cells. On top of that it carries one thing the kit
+cells lack, the VBN bias track on Metal3, which joins a row of CML cells by abutment.
+
+The values below are held in ``elvane/slice.py`` (micrometres, origin at the cell's
+lower left corner). The project's tests read the kit on every run and compare them with
+the CoreSite of the standard-cell LEF, the routing pitches of the technology LEF, the
+rails and NWell of sg13g2_inv_1 and sg13g2_dlhq_1, and the DRC rule values of the kit's
+rule deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 27 25
+
+   * - Item
+     - Value
+     - Follows
+     - Reason
+   * - Site
+     - CoreSite, 0.48 um by 3.78 um
+     - CoreSite in the kit's standard-cell LEF
+     - rows mix with kit cells
+   * - Cell height
+     - 3.78 um for every CML cell, whole rows for larger cells
+     - CoreSite
+     - one row holds a pair, a tail and two rppd loads
+   * - Cell width
+     - a whole number of sites (steps of 0.48 um)
+     - CoreSite
+     - placement grid
+   * - Rails
+     - Metal1, 0.44 um wide, centred on y = 0 (VSS) and y = 3.78 um (VDD), across the whole cell
+     - rails of sg13g2_inv_1
+     - abutment joins the rails without a step
+   * - NWell
+     - from y = 1.75 um to 0.39 um above the top edge, 0.24 um past each side edge, tied to VDD
+     - NWell of sg13g2_inv_1
+     - a kit cell may stand on either side
+   * - N+ Activ near a side edge
+     - below y = 1.28 um within 0.55 um of the edge
+     - NW.d (0.31 um) against the kit's NWell, which starts as low as y = 1.595 um (sg13g2_dlhq_1)
+     - no kit neighbour's NWell comes within NW.d
+   * - EXTBlock near a side edge
+     - at least 0.38 um from the edge
+     - EXTB.c (0.31 um) against pSD, which the kit cells draw 0.07 um past their edge
+     - rppd bodies may sit next to a kit neighbour
+   * - Bias track
+     - VBN on Metal3, 0.30 um wide, centred on y = 1.89 um, across the whole cell
+     - kit cells have no Metal3
+     - joins by abutment, and the middle line stays put when a row is flipped
+   * - Signal pins
+     - Metal1 or Metal2 inside the cell, centred on the kit's tracks (Metal1 every 0.42 um in y, Metal2 every 0.48 um in x, offset 0)
+     - PITCH and OFFSET in the kit's technology LEF
+     - the router reaches them like kit pins
+   * - Differential pins
+     - the true pin and its complement on neighbouring Metal2 tracks, 0.48 um apart
+     - Metal2 pitch
+     - the pair stays close for the router
+
+Outside the 0.55 um side band, N+ Activ only has to keep NW.d from the cell's own NWell,
+which puts it below y = 1.44 um. The bias track lies halfway between the Metal3 tracks at
+y = 1.68 um and y = 2.10 um, so the router loses both of those tracks over an Elvane cell.
+
+Example
+-------
+
+Take an Elvane cell 9.60 um wide (20 sites) at x = 0 in a row, with a kit sg13g2_inv_1
+(1.44 um, three sites) abutting its right edge at x = 9.60 um. The two VSS rails meet at
+y = 0 and the two VDD rails at y = 3.78 um, both 0.44 um wide, so they join into one
+rail. Both NWells start at y = 1.75 um and reach 0.24 um past the shared edge, so they
+overlap into one well from x = 9.36 um to 9.84 um. The inverter's pSD reaches 0.07 um
+into the Elvane cell, to x = 9.53 um, which is why an rppd's EXTBlock in the Elvane cell
+must end by x = 9.22 um. Any N+ Activ of the Elvane cell between x = 9.05 um and the edge
+stays below y = 1.28 um. The bias track ends at x = 9.60 um, because the inverter has no
+Metal3. That is allowed only at the end of a CML run, and the tiler checks that every run
+starts at a bias cell or meets another by abutment.
+
+The same holds with the inverter flipped, or on the left edge, because the kit's well
+plan is the same on both sides of sg13g2_inv_1.
+
+Kit cells beyond the two neighbours
+-----------------------------------
+
+Abutment is judged against signoff's default kit cells and against sg13g2_inv_1 and
+sg13g2_dlhq_1, and the values above were set against the last two. The slice tests
+(``pytest tests/test_slice.py``) also place every cell of the kit's standard-cell GDS
+beside the slice, flipped and unflipped, on either side. The N+ Activ rule keeps NW.d
+from all of them. The EXTBlock rule does not hold for twelve of them, and that test is
+kept as a listed miss. Their pSD reaches up to 0.30 um past the side edge
+(sg13g2_ebufn_2 and sg13g2_slgcp_1), which leaves as little as 0.08 um to EXTBlock.
+An rppd must therefore not sit within 0.61 um of an edge that such a cell may abut.
+A run of ``elvane.slice.kit_clearance`` over all kit cells, made while writing this
+page, found the nearest NWell 0.398 um from the N+ Activ area (sg13g2_dlhq_1 and
+sg13g2_slgcp_1).

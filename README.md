@@ -1,0 +1,62 @@
+# Elvane
+
+Elvane is a Python generator of current-mode logic (CML) and ESD protection cells for the IHP SG13G2 process, and of the receiver lane that sits between a pair of sg13g2_io pads and the first CML stage. Every cell is generated from a CDL schematic written as source, signed off with the `signoff` command, characterised on its extracted netlist with our own ngspice runs, and shipped with LEF and Verilog views.
+
+The library is being built in the order of the architecture. Today it contains the secondary-protection block `elvane_secprot`. Everything the architecture names and that is not built yet stands in `signoff/pending`, which CI prints on every run.
+
+## Getting started
+
+On a fresh clone, with the tools below installed and `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`:
+
+```
+make          # builds every cell's layout and its LEF under build/
+make test     # the project's tests, then the whole flow and signoff run, as CI runs them
+```
+
+Both commands create a virtual environment in `.venv` with the project's Python packages on first use, so nothing else is installed by hand. `make test` fails when `signoff run` ends in SIGNOFF FAIL or SIGNOFF ERROR.
+
+## Sign-off
+
+Sign-off is the command `signoff`, configured in `signoff/elvane.toml`, which includes the specification's limits in `signoff/elvane.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items listed in `signoff/pending`, and is not signed off.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| signoff | sign-off: DRC, LVS, extraction, LEF, originality, logic and the specification's rows |
+| KLayout (Python module `klayout`) | drawing cells with the kit's SG13_dev PCells |
+| Magic | LEF abstracts (`elvane/lef.tcl`) |
+| ngspice | benches and the project's own measurements |
+| Netgen | LVS, run by signoff |
+| GNU make, patch | the flow |
+| Python 3.11 or newer | the generator and its tests |
+
+The IHP SG13G2 kit is read where it is installed, under `$PDK_ROOT/ihp-sg13g2`. No kit file is copied into this repository.
+
+## Python packages
+
+`make` installs these into `.venv` from PyPI, as listed in `pyproject.toml`:
+
+| Package | Why |
+|---|---|
+| klayout | layout generation with the kit's PCells |
+| numpy | numerical work in the measurements |
+| pytest | the project's tests |
+
+The request also names lclayout, for the MOS-only cells, and the architecture names scikit-rf, for the ESD study. Both are served on PyPI, and each will be added when the first cell or study that imports it is built.
+
+## Secondary protection and ESD
+
+The secondary protection's diodes are simulated with the kit's diode models, which are written for the reverse direction and do not model forward conduction. Its bench therefore judges series resistance, pad capacitance and reverse leakage, and nothing in the project claims that the cell clamps CORE during an ESD event. See `doc/cells/elvane_secprot.rst`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| elvane/ | the generator: kit access, slice constants, cell recipes, LEF script, ngspice runner, model-card readers |
+| cells/NAME/ | each cell's CDL schematic and Verilog model |
+| benches/ | ngspice benches that signoff runs on the extracted netlists |
+| signoff/ | the sign-off configuration, the specification's limits and the pending list |
+| views/lef/ | committed LEF abstracts, compared by signoff with the rebuilt ones |
+| tests/ | pytest tests, with inputs we wrote in tests/cases/ and files from elsewhere in tests/fixtures/ |
+| doc/ | the slice, the cells and the design review |
