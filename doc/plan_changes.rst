@@ -1,0 +1,105 @@
+Changes to the plan
+===================
+
+The Elvane architecture is the plan that every cell is built to. This page holds the
+changes made to it after its first review, so that the cells of later steps are drawn to
+the changed plan. Each change names the section of Elvane architecture that it replaces,
+and everything else in that document stands. The runs behind the figures are the decks
+in ``tests/cases/review``. Their findings and the review of these changes are in the
+design review.
+
+Headroom in two-level CML cells
+-------------------------------
+
+This replaces the headroom paragraphs of section Process and operating conditions and
+the bias cell's replica in section The central five.
+
+The CML level stays 300 mV single-ended below VDD, with 1.5 kohm rppd loads and a
+200 uA tail. We set the headroom budget at ss, 1.08 V, -40 C, where the threshold
+voltage is highest.
+
+Two-level cells (latch, AND, XOR, mux, divider) take their lower-level inputs (clock,
+select, B) at the CML level, unshifted, with no source follower. Lowering a lower-level
+gate lowers the node that the tail hangs from, so a level shift takes tail headroom
+away, and a real NMOS follower drops a whole VGS (0.73 V at ss -40 C), which switches the
+stacked pair off.
+
+Pairs and clock pairs are sg13_lv_nmos of 4 um by 0.13 um. Every tail is an
+sg13_lv_nmos of L = 0.5 um and W = 8 um (two fingers) on the shared VBN track.
+
+The bias cell's replica is a stack of one data device and one clock device (both 4 um,
+gates at VDD) over a replica tail of the tails' own size. The amplifier sets VBN so that
+this stack carries VREF/R_ref. The replica's drain then follows the drain of a latch
+tail with D and CLK high over process, supply and temperature. A replica held at a fixed
+voltage does not, and tails that sit above that voltage run hot (at the typical corner
+they sit at 0.31 to 0.40 V).
+
+The sizing rule is as follows. At the stacked cells' lowest tail voltage (the data
+crossing at ss -40 C) a tail must deliver at least 95% of the replica current. At every
+CI corner and temperature, every tail on the VBN track must stay within 160 to 240 uA,
+and every cell's swing within the specification's 270 to 330 mV. A pair is widened only
+if its swing at 125 C falls below that range. The latch bench runs at ss -40 C before
+elvane_bias is frozen in step 2.
+
+.. list-table:: Runs with ideal loads and an ideal 200 uA replica current
+   :header-rows: 1
+
+   * - Run
+     - Tail voltage
+     - Tail current
+     - Swing
+   * - r2_1_latch_headroom.cir, ss -40 C, clock unshifted, D and CLK high
+     - 0.202 V
+     - 200.4 uA
+     - 295 mV
+   * - the same at the data crossing
+     - 0.173 V
+     - 192.1 uA
+     -
+   * - r2_1_fix_corners_ss.cir and r2_1_fix_corners_tt.cir, stacked replica, latch,
+       -40, 27 and 125 C
+     - ss 0.173 to 0.243 V, tt 0.321 to 0.404 V
+     - 192 to 204 uA
+     - 276 to 297 mV
+   * - the same, buffer
+     - ss 0.222 to 0.318 V, tt 0.377 to 0.488 V
+     - 202 to 224 uA
+     - 275 to 309 mV
+
+The tightest margin is the buffer's swing at tt 125 C (275 mV against 270 mV), where a
+4 um pair driven with 300 mV no longer steers all of its tail current. The resistor
+corner, the ff corner and speed were not part of these runs.
+
+Rail capacitance of the HBM-like pulse bench
+--------------------------------------------
+
+This replaces the paragraph on the HBM-like pulse in section Specification rows.
+
+The lane contains no decoupling cell. The only capacitance between VDD and VSS that the
+lane guarantees is the clamp block's own, which its extracted netlist carries. A bare
+10 mm sg13_hv_nmos has 3.4 to 4.5 pF with its gate low and 8.5 to 9.4 pF with its gate
+on VDD below threshold (r2_2_clamp_capacitance.cir, tt 27 C).
+
+Every HBM-like pulse row (rcclamp.hbm_vdd_peak_v and rcclamp.hbm_share_pct) therefore
+runs twice at each CI corner, on the extracted clamp with VSS grounded, for 2 us. One
+run has 100 pF beside the cell, the other has nothing beside it. The bench prints the
+worse of the two runs, which is the higher VDD peak and the lower current share. The
+limits do not change.
+
+The reason is the time that the clamp's inverter has before the rail reaches 2.0 V. The
+pulse rises at 0.13 A/ns, so before the clamp conducts VDD = 0.065 nC x t^2 / C with t in
+ns. r2_2_hbm_rail_charge.cir gives 1.754 ns with 100 pF and 0.784 ns with 20 pF. With only
+the clamp's own 3.4 to 9.4 pF the same formula gives 0.32 to 0.54 ns.
+
+EXTBlock keep-out at the side edges
+-----------------------------------
+
+This replaces the EXTBlock figure in the Side keep-out row of section The slice.
+
+The slice keeps EXTBlock (rppd) 0.61 um from each side edge, where the plan gave
+0.38 um. The plan's figure added rule EXTB.c (0.31 um) to the 0.07 um by which
+sg13g2_inv_1 and sg13g2_dlhq_1 draw pSD past their edge. Twelve other cells of
+sg13g2_stdcell draw pSD further past their edge, up to 0.30 um (sg13g2_ebufn_2 and
+sg13g2_slgcp_1), and the slice promises that any kit cell may stand beside an Elvane
+cell. The new figure is EXTB.c plus that largest overhang. ``tests/test_slice.py``
+places every kit cell beside the slice, in both flips, and measures the distance.
