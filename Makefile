@@ -6,16 +6,24 @@ PY := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/elvane.toml
 
-# cell: LEF class
+# blocks get LEF CLASS BLOCK, every other cell CLASS CORE
 BLOCKS := elvane_secprot
 CELLS := $(BLOCKS)
+# cells with a measured table and a datasheet
+MEASURED := elvane_secprot
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+TABLES := $(MEASURED:%=build/tables/%.csv)
+DATASHEETS := $(MEASURED:%=build/datasheets/%.rst)
+PICTURES := $(MEASURED:%=build/pictures/%.png)
+SOURCES := $(wildcard elvane/*.py elvane/cells/*.py)
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all cells extract views lef commit-views test pytest signoff clean
+.PHONY: all cells extract views lef tables datasheets pictures commit-views test pytest signoff clean
+.SECONDEXPANSION:
 
 all: cells views
 
@@ -25,15 +33,21 @@ $(VENV)/.done: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
+# layouts
 cells: $(GDS)
 
-build/gds/%.gds: cells/%/%.cdl elvane/*.py elvane/cells/*.py $(VENV)/.done
+build/gds/%.gds: cells/$$*/$$*.cdl $(SOURCES) $(VENV)/.done
 	$(PY) -m elvane.build build/gds $*
 
-extract: cells
-	signoff extract $(CONFIG)
+# extracted netlists, written by signoff
+extract: $(EXTRACTED)
 
-views: lef
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl $(CONFIG)
+	signoff extract $(CONFIG) $*
+	test -s $@
+
+# views
+views: lef tables datasheets pictures
 
 lef: $(LEF)
 
@@ -45,10 +59,32 @@ build/lef/%.lef: build/gds/%.gds elvane/lef.tcl
 	test -s build/lef/$*/$*.lef
 	cp build/lef/$*/$*.lef $@
 
-# copies the rebuilt views over the committed ones, after a deliberate change
-commit-views: views
-	cp $(LEF) views/lef/
+tables: $(TABLES)
 
+build/tables/%.csv: build/extracted/%.spice benches/*.sp elvane/characterise.py elvane/spice.py $(VENV)/.done
+	$(PY) -m elvane.characterise build/extracted build/tables $*
+
+datasheets: $(DATASHEETS)
+
+# datasheets are written from the committed table and LEF, which signoff holds equal to the rebuilt ones
+build/datasheets/%.rst: views/tables/%.csv views/lef/%.lef cells/$$*/$$*.cdl elvane/datasheet.py signoff/elvane.limits.toml $(VENV)/.done
+	$(PY) -m elvane.datasheet build/datasheets $*
+
+pictures: $(PICTURES)
+
+build/pictures/%.png: build/gds/%.gds elvane/picture.py $(VENV)/.done
+	mkdir -p build/pictures
+	$(PY) -m elvane.picture $< $@
+
+# copies the rebuilt views over the committed ones, after a deliberate change
+commit-views: lef tables
+	cp $(LEF) views/lef/
+	cp $(TABLES) views/tables/
+	$(MAKE) datasheets
+	mkdir -p doc/datasheets
+	cp $(DATASHEETS) doc/datasheets/
+
+# tests
 pytest: $(VENV)/.done
 	$(PY) -m pytest -q
 

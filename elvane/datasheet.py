@@ -1,0 +1,146 @@
+"""One-page datasheets from the measured table, the LEF, the schematic and the specification.
+
+python -m elvane.datasheet OUTDIR [CELL ...]
+"""
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+from elvane import cdl, characterise, kit
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "elvane.limits.toml"
+
+# what each cell is, in a sentence or two
+SUMMARIES = {
+    "elvane_secprot": (
+        "Secondary ESD protection between a pad and the first CML stage. A 100 ohm rsil "
+        "resistor in two runs limits the current into CORE, and a dantenna to VSS and a "
+        "dpantenna to VDD hold CORE near the rails. It is a block of its own (LEF CLASS "
+        "BLOCK) with Metal1 rails on its bottom (VSS) and top (VDD) edges and its signal "
+        "pins on Metal2."
+    ),
+}
+
+# figure: column heading
+HEADINGS = {
+    "rser_ohm": "PAD to CORE (ohm)",
+    "cpad_ff": "C at PAD, 10 MHz (fF)",
+    "leak_na": "Leakage into PAD (nA)",
+}
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+def pins(lef, cell):
+    """[(name, direction, use, layers)] in the LEF's order."""
+    found = []
+    current = None
+    for tokens, _ in kit.lef_block(lef, "MACRO", cell):
+        if tokens[0] == "PIN" and len(tokens) == 2:
+            current = {"name": tokens[1], "direction": "", "use": "", "layers": []}
+            found.append(current)
+        elif current is None:
+            continue
+        elif tokens[0] == "DIRECTION":
+            current["direction"] = tokens[1]
+        elif tokens[0] == "USE":
+            current["use"] = tokens[1]
+        elif tokens[0] == "LAYER" and tokens[1] not in current["layers"]:
+            current["layers"].append(tokens[1])
+        elif tokens == ["END", current["name"]]:
+            current = None
+    if not found:
+        raise DatasheetError(f"{lef} gives {cell} no pins")
+    return [(p["name"], p["direction"], p["use"], ", ".join(p["layers"])) for p in found]
+
+
+def limits(bench, path=LIMITS):
+    """{figure: (min, max, unit)} of the specification rows on this bench's figures."""
+    if not Path(path).is_file():
+        raise DatasheetError(f"no specification limits at {path}")
+    found = {}
+    for row in tomllib.loads(Path(path).read_text()).get("spec", []):
+        name, _, figure = row["figure"].partition(".")
+        if name == bench and not row.get("stretch"):
+            found[figure] = (row.get("min"), row.get("max"), row.get("unit", ""))
+    return found
+
+
+def bound(low, high, unit):
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g} {unit}".strip()
+    if high is not None:
+        return f"at most {high:g} {unit}".strip()
+    if low is not None:
+        return f"at least {low:g} {unit}".strip()
+    return ""
+
+
+def table_rst(headings, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(headings, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+    return "\n".join([rule, line(headings), rule, *map(line, rows), rule])
+
+
+def render(cell, table_path, lef_path, schematic_path, picture):
+    if cell not in SUMMARIES:
+        raise DatasheetError(f"no summary for {cell}")
+    bench, figures = characterise.BENCHES[cell]
+    bench_name = Path(bench).stem
+    rows = characterise.read_table(table_path)
+    width, height = kit.lef_size(lef_path, "MACRO", cell)
+    subcircuit = cdl.read(schematic_path, cell)
+    bounds = limits(bench_name)
+
+    title = f"{cell}"
+    out = [title, "=" * len(title), "",
+           f".. This page is written by elvane/datasheet.py from {table_path.as_posix()}, "
+           f"{lef_path.as_posix()} and {schematic_path.as_posix()}. Do not edit it.", "",
+           SUMMARIES[cell], "", f".. image:: {picture}", "   :width: 100%", ""]
+
+    out += ["Pins", "----", ""]
+    out += [table_rst(["Pin", "Direction", "Use", "Layer"], pins(lef_path, cell)), ""]
+
+    out += ["Devices", "-------", ""]
+    devices = [(d.name, d.model, " ".join(d.nodes),
+                " ".join(f"{k}={v}" for k, v in d.params.items())) for d in subcircuit.devices.values()]
+    out += [table_rst(["Device", "Model", "Nodes", "Size"], devices), ""]
+    out += [f"The block is {width:g} um by {height:g} um ({width * height:.1f} um2).", ""]
+
+    out += ["Measured", "--------", ""]
+    out += [f"Measured by the bench {bench} on the netlist that ``signoff extract`` writes, "
+            f"through ``make views``. Each row is one run at the corner's process and supply "
+            f"with the temperature shown.", ""]
+    headings = ["Corner", "Temp (C)", *(HEADINGS.get(f, f) for f in figures)]
+    body = [[row["corner"], f"{row['temp']:g}", *(f"{row[f]:.4g}" for f in figures)] for row in rows]
+    spec = [bound(*bounds[f]) if f in bounds else "" for f in figures]
+    body.append(["Specification", "", *spec])
+    out += [table_rst(headings, body), ""]
+    return "\n".join(out)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m elvane.datasheet")
+    parser.add_argument("out", type=Path)
+    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--tables", type=Path, default=Path("views/tables"))
+    parser.add_argument("--lef", type=Path, default=Path("views/lef"))
+    parser.add_argument("--pictures", default="../../build/pictures")
+    args = parser.parse_args(argv)
+    args.out.mkdir(parents=True, exist_ok=True)
+    for cell in args.cells or sorted(characterise.BENCHES):
+        text = render(cell, args.tables / f"{cell}.csv", args.lef / f"{cell}.lef",
+                      Path("cells") / cell / f"{cell}.cdl", f"{args.pictures}/{cell}.png")
+        (args.out / f"{cell}.rst").write_text(text)
+        print(f"{cell}: datasheet -> {args.out / f'{cell}.rst'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
