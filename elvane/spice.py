@@ -8,6 +8,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from elvane import kit as pdk
+
 KIT = "ihp-sg13g2"
 PROCESSES = ("tt", "ss", "ff")
 PASSIVES = ("typ", "wcs", "bcs")
@@ -57,13 +59,10 @@ def corner(name, **changes):
 
 
 def kit_folder():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SpiceError("PDK_ROOT is not set")
-    folder = Path(root, KIT, "libs.tech", "ngspice")
-    if not folder.is_dir():
-        raise SpiceError(f"no ngspice folder of {KIT} under PDK_ROOT ({folder})")
-    return folder
+    try:
+        return pdk.kit_path("libs.tech/ngspice", KIT)
+    except pdk.KitError as error:
+        raise SpiceError(str(error)) from None
 
 
 def model_lines(corner):
