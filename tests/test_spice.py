@@ -150,5 +150,8 @@ def test_ngspice_exit_code(tmp_path):
 
 def test_no_kit(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(spice.SpiceError, match="not a folder"):
+        run(tmp_path, "good.sp")
+    (tmp_path / "nokit").mkdir()
     with pytest.raises(spice.SpiceError, match="kit ihp-sg13g2 is missing"):
         run(tmp_path, "good.sp")
