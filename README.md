@@ -1,6 +1,6 @@
 # Elvane
 
-Elvane is a Python generator of current-mode logic (CML) and ESD protection cells for the IHP SG13G2 process, and of the receiver lane that sits between a pair of sg13g2_io pads and the first CML stage. Every cell is generated from a CDL schematic written as source, signed off with the `signoff` command, characterised on its extracted netlist with our own ngspice runs, and shipped with LEF and Verilog views.
+Elvane is a Python generator of current-mode logic (CML) and ESD protection cells for the IHP SG13G2 process, and of the receiver lane that sits between a pair of sg13g2_io pads and the first CML stage. Every cell is generated from a CDL schematic written as source, signed off with the `signoff` command, characterised on its extracted netlist with our own ngspice runs, and shipped with LEF and Verilog views, a measured table and a one-page datasheet.
 
 The library is being built in the order of the architecture. Today it contains the secondary-protection block `elvane_secprot`. Everything the architecture names and that is not built yet stands in `signoff/pending`, which CI prints on every run.
 
@@ -13,7 +13,7 @@ make          # builds every cell's layout and its LEF under build/
 make test     # the project's tests, then the whole flow and signoff run, as CI runs them
 ```
 
-Both commands create a virtual environment in `.venv` with the project's Python packages on first use, so nothing else is installed by hand. `make test` fails when `signoff run` ends in SIGNOFF FAIL or SIGNOFF ERROR.
+Both commands create a virtual environment in `.venv` with the project's Python packages on first use, so no other set-up is needed. `make test` fails when `signoff run` ends in SIGNOFF FAIL or SIGNOFF ERROR.
 
 ## Sign-off
 
@@ -41,6 +41,7 @@ The IHP SG13G2 kit is read where it is installed, under `$PDK_ROOT/ihp-sg13g2`. 
 |---|---|
 | klayout | layout generation with the kit's PCells |
 | numpy | numerical work in the measurements |
+| psutil | read by the kit's PCell library |
 | pytest | the project's tests |
 
 The request also names lclayout, for the MOS-only cells, and the architecture names scikit-rf, for the ESD study. Both are served on PyPI, and each will be added when the first cell or study that imports it is built.
@@ -57,6 +58,6 @@ The secondary protection's diodes are simulated with the kit's diode models, whi
 | cells/NAME/ | each cell's CDL schematic and Verilog model |
 | benches/ | ngspice benches that signoff runs on the extracted netlists |
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |
-| views/lef/ | committed LEF abstracts, compared by signoff with the rebuilt ones |
+| views/lef/, views/tables/ | committed LEF abstracts and measured tables, compared by signoff with the rebuilt ones |
 | tests/ | pytest tests, with inputs we wrote in tests/cases/ and files from elsewhere in tests/fixtures/ |
-| doc/ | the slice, the cells and the design review |
+| doc/ | the slice, the cells, the generated datasheets, the design review and the changes to the plan |
