@@ -286,4 +286,89 @@ speed, which the cell benches of steps 2 and 3 measure.
 Review of the changed plan
 --------------------------
 
-The cases found in the review of the changed plan are listed below.
+The changes to the plan (R2-1, R2-2 and the side keep-out for EXTBlock) were given, with
+the requirements only, to a fresh reviewer who worked concrete cases through them with
+ngspice on the kit's models. The decks of that review were kept outside the repository
+and are not committed, so the figures below are that review's. Where a fix is a rule for
+a cell that is not built yet, the rule is in Changes to the plan and the case is on the
+pending list until the cell's bench runs it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 32 18
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - high
+     - With the stacked replica, ideal 1.5 kohm loads and an ideal 300 mV drive, the
+       XOR and the 2:1 mux swing 203 to 253 mV at tt and 210 to 260 mV at ss over -40
+       to 125 C, below the 270 mV floor, while the latch in the same deck holds 276 to
+       295 mV. The current that the lower pair fails to steer reaches the opposite
+       output. Pairs of 8 um give 264 mV at tt 125 C, and 16 um give 333 mV at ss
+       125 C with the tail at 237 uA.
+     - Every two-level cell is sized from its own bench, on both levels, and not from
+       the latch's. If no sizing holds 270 to 330 mV on the shared current bias, the
+       bias regulates swing instead of current, through a replica half-circuit with its
+       own load. The choice is made in step 2, before elvane_bias is frozen, on the
+       latch, XOR and mux benches.
+     - Swing rows of cmlxor2_2, cmlmux2_2 and cmland2_2 at both CI corners and three
+       temperatures. Steps 2 and 7, pending.
+   * - P2
+     - high
+     - A cell driven by another cell gets less than 300 mV. A chain of four buffers with
+       rppd loads settles at 257 mV at tt 125 C, and from that chain the latch gives
+       266 mV and the XOR 170 mV.
+     - Every CML bench drives the cell under test through an elvane_cmlbuf_2, so that
+       its input is the settled swing of a real chain, and the sizing rules of R2-1 and
+       P1 use those runs.
+     - The CML benches of steps 2, 3 and 7, pending.
+   * - P3
+     - high
+     - The rppd spans 1349 to 1669 ohm over res_bcs and res_wcs and -40 to 125 C
+       (-10.1% to +11.2%). With a fixed 200 uA the buffer chain swings 202 mV at tt,
+       res_bcs, 125 C and 350 to 356 mV at ss, res_wcs. With an rppd reference the tail
+       reaches 253 uA at ss, res_bcs, 125 C, above the 240 uA bias row.
+     - The reference resistor is an rppd of the loads' type, as the architecture has it,
+       so that the swing tracks the loads. The buffer and bias benches add res_bcs to the
+       resistor corners they run, and the excess tail current at res_bcs is taken out in
+       step 2 (longer tails or a replica for single-level cells). No limit moves.
+     - bias.itail_ua and cmlbuf_2.swing_mv, with the added resistor corner. Step 2,
+       pending.
+   * - P4
+     - medium
+     - The 95% rule was checked at an ideal 0.93 V data crossing. A real driver's
+       crossing sits lower, and at ss -40 C res_wcs the latch tail then gives 94.1% of
+       the replica current (94.3% at 27 C, 96.0% at res_typ).
+     - The rule is checked at the crossing that a driving elvane_cmlbuf_2 produces, at the
+       resistor corners, and margin comes from a wider tail with the replica widened to
+       match.
+     - The latch bench's tail current at ss -40 C. Step 3, pending.
+   * - P5
+     - low
+     - In the run with nothing beside the clamp every amp of the pulse enters the block,
+       so a share measured at the block's pin reads 100%. The kit's sg13g2_IOPadVdd also
+       holds an RC clamp between vdd and iovss, which would bound VDD in a lane fed
+       through it.
+     - rcclamp.hbm_share_pct is measured at the drain of the wide NMOS. The HBM bench
+       models the Elvane clamp alone, and the clamp's page says that a lane fed through
+       sg13g2_IOPadVdd has the kit's clamp in parallel, which the bench leaves out.
+     - rcclamp HBM rows. Step 4, pending.
+   * - P6
+     - low
+     - Every kit cell draws pSD 0.18 um past its VSS edge, so EXTBlock must stay 0.49 um
+       from a VSS edge that a flipped row of kit cells (fill cells among them) shares.
+       The slice set no keep-out there.
+     - The slice keeps EXTBlock 0.49 um above the VSS edge and 0.13 um below the VDD edge,
+       from the kit's largest pSD reach over each edge plus EXTB.c.
+     - tests/test_slice.py places every kit cell as a flipped row above and below the
+       slice, and a case 0.01 um past each figure. Done in step 1.
+
+The same review found sound: the decks of R2-1 and R2-2 give the figures of Changes to the
+plan again, the 0.61 um side figure equals EXTB.c plus the largest side overhang with no
+margin, and the tail keeps 95% of the replica current when data and clock cross together
+(the divider's case). It did not check the bias amplifier's start-up and stability, which
+the plan does not yet specify, nor speed, parasitics or the clamp's transient.

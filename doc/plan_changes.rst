@@ -70,6 +70,20 @@ The tightest margin is the buffer's swing at tt 125 C (275 mV against 270 mV), w
 4 um pair driven with 300 mV no longer steers all of its tail current. The resistor
 corner, the ff corner and speed were not part of these runs.
 
+The review of this change (P1 to P4 in the design review) adds these rules:
+
+- Every CML bench drives the cell under test through an elvane_cmlbuf_2, so that its input
+  is the settled swing of a real chain. Sizing is judged on those runs.
+- Each two-level cell (AND, XOR, mux) is sized from its own bench on both levels, not from
+  the latch's. If no sizing holds 270 to 330 mV on the shared current bias, the bias
+  regulates swing instead, through a replica half-circuit with its own load. The choice is
+  made in step 2 before elvane_bias is frozen.
+- The reference resistor is an rppd of the loads' type. The buffer and bias benches run
+  res_bcs as well as the CI corners' res_typ and res_wcs, and the tail current must stay
+  within 160 to 240 uA there too.
+- The 95% rule is checked at the crossing that a driving elvane_cmlbuf_2 produces, at the
+  resistor corners.
+
 Rail capacitance of the HBM-like pulse bench
 --------------------------------------------
 
@@ -86,6 +100,11 @@ run has 100 pF beside the cell, the other has nothing beside it. The bench print
 worse of the two runs, which is the higher VDD peak and the lower current share. The
 limits do not change.
 
+The current share is measured at the drain of the wide NMOS, because in the run with
+nothing beside the cell every amp of the pulse enters the block. A lane fed through the
+kit's sg13g2_IOPadVdd has that cell's own RC clamp in parallel, which the bench leaves
+out, so the bench's VDD peak is the higher of the two (P5 in the design review).
+
 The reason is the time that the clamp's inverter has before the rail reaches 2.0 V. The
 pulse rises at 0.13 A/ns, so before the clamp conducts VDD = 0.065 nC x t^2 / C with t in
 ns. r2_2_hbm_rail_charge.cir gives 1.754 ns with 100 pF and 0.784 ns with 20 pF. With only
@@ -97,9 +116,14 @@ EXTBlock keep-out at the side edges
 This replaces the EXTBlock figure in the Side keep-out row of section The slice.
 
 The slice keeps EXTBlock (rppd) 0.61 um from each side edge, where the plan gave
-0.38 um. The plan's figure added rule EXTB.c (0.31 um) to the 0.07 um by which
+0.38 um, and 0.49 um above the VSS edge and 0.13 um below the VDD edge, where the plan
+gave nothing. The plan's figure added rule EXTB.c (0.31 um) to the 0.07 um by which
 sg13g2_inv_1 and sg13g2_dlhq_1 draw pSD past their edge. Twelve other cells of
 sg13g2_stdcell draw pSD further past their edge, up to 0.30 um (sg13g2_ebufn_2 and
 sg13g2_slgcp_1), and the slice promises that any kit cell may stand beside an Elvane
-cell. The new figure is EXTB.c plus that largest overhang. ``tests/test_slice.py``
-places every kit cell beside the slice, in both flips, and measures the distance.
+cell. The new figure is EXTB.c plus that largest overhang. Across the rails, every kit cell
+draws pSD 0.18 um past its VSS edge and stops 0.18 um short of its VDD edge, and a flipped
+row of kit cells (fill cells among them) may share either edge, which gives the figures at
+the rails (P6 in the design review). ``tests/test_slice.py`` places every kit cell beside
+the slice in both flips, and as a flipped row above and below it, and measures the
+distance.

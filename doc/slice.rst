@@ -46,9 +46,13 @@ rule deck.
      - NW.d (0.31 um) against the kit's NWell, which starts as low as y = 1.595 um (sg13g2_dlhq_1)
      - no kit neighbour's NWell comes within NW.d
    * - EXTBlock near a side edge
-     - at least 0.38 um from the edge
-     - EXTB.c (0.31 um) against pSD, which the kit cells draw 0.07 um past their edge
-     - rppd bodies may sit next to a kit neighbour
+     - at least 0.61 um from the edge
+     - EXTB.c (0.31 um) against pSD, which kit cells draw up to 0.30 um past their edge (sg13g2_ebufn_2, sg13g2_slgcp_1)
+     - rppd bodies may sit next to any kit neighbour
+   * - EXTBlock near the rails
+     - at least 0.49 um above the VSS edge and 0.13 um below the VDD edge
+     - EXTB.c against pSD, which every kit cell draws 0.18 um past its VSS edge and stops 0.18 um short of its VDD edge
+     - a flipped row of kit cells may share either edge
    * - Bias track
      - VBN on Metal3, 0.30 um wide, centred on y = 1.89 um, across the whole cell
      - kit cells have no Metal3
@@ -74,8 +78,9 @@ Take an Elvane cell 9.60 um wide (20 sites) at x = 0 in a row, with a kit sg13g2
 y = 0 and the two VDD rails at y = 3.78 um, both 0.44 um wide, so they join into one
 rail. Both NWells start at y = 1.75 um and reach 0.24 um past the shared edge, so they
 overlap into one well from x = 9.36 um to 9.84 um. The inverter's pSD reaches 0.07 um
-into the Elvane cell, to x = 9.53 um, which is why an rppd's EXTBlock in the Elvane cell
-must end by x = 9.22 um. Any N+ Activ of the Elvane cell between x = 9.05 um and the edge
+into the Elvane cell, to x = 9.53 um. An rppd's EXTBlock in the Elvane cell ends by
+x = 8.99 um, which keeps EXTB.c from that and from the 0.30 um of pSD that other kit cells
+draw past their edge. Any N+ Activ of the Elvane cell between x = 9.05 um and the edge
 stays below y = 1.28 um. The bias track ends at x = 9.60 um, because the inverter has no
 Metal3. That is allowed only at the end of a CML run, and the tiler checks that every run
 starts at a bias cell or meets another by abutment.
@@ -89,11 +94,12 @@ Kit cells beyond the two neighbours
 Abutment is judged against signoff's default kit cells and against sg13g2_inv_1 and
 sg13g2_dlhq_1, and the values above were set against the last two. The slice tests
 (``pytest tests/test_slice.py``) also place every cell of the kit's standard-cell GDS
-beside the slice, flipped and unflipped, on either side. The N+ Activ rule keeps NW.d
-from all of them. The EXTBlock rule does not hold for twelve of them, and that test is
-kept as a listed miss. Their pSD reaches up to 0.30 um past the side edge
-(sg13g2_ebufn_2 and sg13g2_slgcp_1), which leaves as little as 0.08 um to EXTBlock.
-An rppd must therefore not sit within 0.61 um of an edge that such a cell may abut.
+beside the slice, flipped and unflipped, on either side. For EXTBlock they also place
+every kit cell as a flipped row above and below the slice, at every site. The N+ Activ and
+EXTBlock rules keep NW.d and EXTB.c from all of them. The side figure for EXTBlock was first 0.38 um, set against sg13g2_inv_1 and
+sg13g2_dlhq_1 alone, and that test showed twelve kit cells whose pSD reaches up to
+0.30 um past the side edge. The figure is now 0.61 um, and the keep-outs at the rails
+were added after the review of that change (see the design review).
 A run of ``elvane.slice.kit_clearance`` over all kit cells, made while writing this
 page, found the nearest NWell 0.398 um from the N+ Activ area (sg13g2_dlhq_1 and
 sg13g2_slgcp_1).

@@ -29,7 +29,12 @@ NWELL_TOP_OVERHANG = 0.39
 KIT_NEIGHBOURS = ("sg13g2_inv_1", "sg13g2_dlhq_1")
 SIDE_KEEPOUT = 0.55               # NW.d 0.31 past the 0.24 NWell overhang of sg13g2_inv_1
 NPLUS_ACTIV_TOP = 1.28            # NW.d 0.31 below the 1.595 NWell bottom of sg13g2_dlhq_1
-EXTBLOCK_SIDE_SPACE = 0.38        # EXTB.c 0.31 past the 0.07 pSD overhang of both neighbours
+# EXTBlock (rppd) keep-outs, each EXTB.c 0.31 past the kit's largest pSD reach over that edge:
+# 0.30 past the side edge (sg13g2_ebufn_2, sg13g2_slgcp_1), 0.18 past the VSS edge (every
+# cell), and 0.18 short of the VDD edge
+EXTBLOCK_SIDE_SPACE = 0.61
+EXTBLOCK_VSS_SPACE = 0.49
+EXTBLOCK_VDD_SPACE = 0.13
 
 # Bias track, joined by abutment
 BIAS_NET = "VBN"
@@ -160,7 +165,8 @@ def nplus_activ_area(width, kit=pdk.KIT):
 
 def extblock_area(width, kit=pdk.KIT):
     dbu = pdk.stdcell_layout(kit).dbu
-    return db.Region(db.DBox(EXTBLOCK_SIDE_SPACE, 0, width - EXTBLOCK_SIDE_SPACE, ROW_HEIGHT).to_itype(dbu))
+    return db.Region(db.DBox(EXTBLOCK_SIDE_SPACE, EXTBLOCK_VSS_SPACE, width - EXTBLOCK_SIDE_SPACE,
+                             ROW_HEIGHT - EXTBLOCK_VDD_SPACE).to_itype(dbu))
 
 
 def clearance(area, shapes, shapes_width, width, dbu, reach=2.0):
@@ -178,7 +184,22 @@ def clearance(area, shapes, shapes_width, width, dbu, reach=2.0):
     return nearest
 
 
-def kit_clearance(name, layer_name, area, width, kit=pdk.KIT):
+def rail_clearance(area, shapes, shapes_width, shapes_height, width, dbu, step, reach=2.0):
+    # Neighbour rows share an edge flipped, so a kit cell below meets our VSS edge with its
+    # own and one above meets our VDD edge with its own. It may stand at any site.
+    nearest = reach
+    flipped = shapes.transformed(db.Trans(db.Trans.M0, 0, 0))
+    for placed in (flipped, flipped.moved(0, 2 * shapes_height)):
+        for shift in range(-shapes_width, width + step, step):
+            neighbour = placed.moved(shift, 0)
+            if not (area & neighbour).is_empty():
+                return 0.0
+            for pair in area.separation_check(neighbour, round(reach / dbu)).each():
+                nearest = min(nearest, round(pair.distance() * dbu, 6))
+    return nearest
+
+
+def _kit_shapes(name, layer_name, kit):
     layout = pdk.stdcell_layout(kit)
     cell = layout.cell(name)
     if cell is None:
@@ -191,4 +212,15 @@ def kit_clearance(name, layer_name, area, width, kit=pdk.KIT):
     shapes = db.Region(cell.begin_shapes_rec(index)).merged().moved(-box.left, -box.bottom)
     if shapes.is_empty() or box.empty():
         raise pdk.KitError(f"kit cell {name} has no {layer_name} or no outline")
+    return layout, shapes, box
+
+
+def kit_rail_clearance(name, layer_name, area, width, kit=pdk.KIT):
+    layout, shapes, box = _kit_shapes(name, layer_name, kit)
+    step = round(SITE_WIDTH / layout.dbu)
+    return rail_clearance(area, shapes, box.width(), box.height(), round(width / layout.dbu), layout.dbu, step)
+
+
+def kit_clearance(name, layer_name, area, width, kit=pdk.KIT):
+    layout, shapes, box = _kit_shapes(name, layer_name, kit)
     return clearance(area, shapes, box.width(), round(width / layout.dbu), layout.dbu)

@@ -152,9 +152,8 @@ def test_nwell_clearance_every_kit_cell():
     assert {name: value for name, value in short.items() if value < kit.rule("NW.d")} == {}
 
 
-@pytest.mark.xfail(strict=True, reason="twelve kit cells overhang pSD past the side edge by more than 0.07 um "
-                                       "(0.30 um in sg13g2_ebufn_2 and sg13g2_slgcp_1), so 0.38 um is too little")
 def test_extblock_clearance_every_kit_cell():
+    # twelve kit cells draw pSD past the side edge by more than 0.07 um, up to 0.30 um
     area = slice.extblock_area(WIDTH)
     short = {name: slice.kit_clearance(name, "pSD", area, WIDTH) for name in kit_cells()}
     assert {name: value for name, value in short.items() if value < kit.rule("EXTB.c")} == {}
@@ -176,3 +175,41 @@ def test_track_pitches():
         kit.layer(metal, "pin")
     assert slice.DIFFERENTIAL_PIN_LAYER in slice.SIGNAL_PIN_LAYERS
     assert slice.DIFFERENTIAL_PIN_PITCH == slice.kit_track_pitch("Metal2")
+
+
+# Keep-out across the rails, against flipped rows above and below
+
+def test_rail_clearance_below_and_above():
+    # a neighbour whose pSD runs 0.18 past its VSS edge and stops 0.18 short of its VDD edge
+    area = box(0.6, 0.49, 4.2, 3.78 - 0.13)
+    shapes = box(0.0, -0.18, 0.8, 3.6)
+    assert slice.rail_clearance(area, shapes, 800, 3780, 4800, DBU, 480) == pytest.approx(0.31)
+
+
+@pytest.mark.parametrize("bottom, top", [(0.48, 0.13), (0.49, 0.12)])
+def test_rail_clearance_just_past(bottom, top):
+    area = box(0.6, bottom, 4.2, 3.78 - top)
+    shapes = box(0.0, -0.18, 0.8, 3.6)
+    assert slice.rail_clearance(area, shapes, 800, 3780, 4800, DBU, 480) == pytest.approx(0.30)
+
+
+def test_rail_clearance_overlap():
+    area = box(0.6, 0.1, 4.2, 3.7)
+    shapes = box(0.0, -0.18, 0.8, 3.6)
+    assert slice.rail_clearance(area, shapes, 800, 3780, 4800, DBU, 480) == 0.0
+
+
+def test_extblock_clearance_across_rails_every_kit_cell():
+    area = slice.extblock_area(WIDTH)
+    short = {name: slice.kit_rail_clearance(name, "pSD", area, WIDTH) for name in kit_cells()}
+    assert {name: value for name, value in short.items() if value < kit.rule("EXTB.c")} == {}
+
+
+def test_extblock_side_space_just_past():
+    # The side figure holds over the whole row height by itself. 0.01 um less is short
+    # beside sg13g2_ebufn_2, whose pSD runs 0.30 um past its edge near the rails.
+    side = slice.EXTBLOCK_SIDE_SPACE
+    full = box(side, 0, WIDTH - side, slice.ROW_HEIGHT)
+    narrow = box(side - 0.01, 0, WIDTH - side + 0.01, slice.ROW_HEIGHT)
+    assert slice.kit_clearance("sg13g2_ebufn_2", "pSD", full, WIDTH) == pytest.approx(kit.rule("EXTB.c"))
+    assert slice.kit_clearance("sg13g2_ebufn_2", "pSD", narrow, WIDTH) < kit.rule("EXTB.c")
