@@ -288,8 +288,9 @@ Review of the changed plan
 
 The changes to the plan (R2-1, R2-2 and the side keep-out for EXTBlock) were given, with
 the requirements only, to a fresh reviewer who worked concrete cases through them with
-ngspice on the kit's models. The decks of that review were kept outside the repository
-and are not committed, so the figures below are that review's. Where a fix is a rule for
+ngspice on the kit's models. Its decks and scripts are kept under
+``tests/cases/review/plan`` (their README names the deck behind each finding), and the
+figures below come from those runs. Where a fix is a rule for
 a cell that is not built yet, the rule is in Changes to the plan and the case is on the
 pending list until the cell's bench runs it.
 
