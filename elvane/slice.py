@@ -169,34 +169,33 @@ def extblock_area(width, kit=pdk.KIT):
                              ROW_HEIGHT - EXTBLOCK_VDD_SPACE).to_itype(dbu))
 
 
-def clearance(area, shapes, shapes_width, width, dbu, reach=2.0):
-    # Neighbour shapes on the left and right, each as drawn and mirrored. Overlap counts as 0.
-    # Widths are in database units, the result in micrometres.
+def _nearest(area, neighbours, dbu, reach):
+    # Overlap counts as 0, and nothing within reach gives reach.
     nearest = reach
-    for mirrored in (False, True):
-        placed = shapes.transformed(db.Trans(db.Trans.M90, shapes_width, 0)) if mirrored else shapes
-        for shift in (-shapes_width, width):
-            neighbour = placed.moved(shift, 0)
-            if not (area & neighbour).is_empty():
-                return 0.0
-            for pair in area.separation_check(neighbour, round(reach / dbu)).each():
-                nearest = min(nearest, round(pair.distance() * dbu, 6))
+    for neighbour in neighbours:
+        if not (area & neighbour).is_empty():
+            return 0.0
+        for pair in area.separation_check(neighbour, round(reach / dbu)).each():
+            nearest = min(nearest, round(pair.distance() * dbu, 6))
     return nearest
+
+
+def clearance(area, shapes, shapes_width, width, dbu, reach=2.0):
+    # Neighbour shapes on the left and right, each as drawn and mirrored.
+    # Widths are in database units, the result in micrometres.
+    mirrored = shapes.transformed(db.Trans(db.Trans.M90, shapes_width, 0))
+    neighbours = [placed.moved(shift, 0) for placed in (shapes, mirrored) for shift in (-shapes_width, width)]
+    return _nearest(area, neighbours, dbu, reach)
 
 
 def rail_clearance(area, shapes, shapes_width, shapes_height, width, dbu, step, reach=2.0):
     # Neighbour rows share an edge flipped, so a kit cell below meets our VSS edge with its
     # own and one above meets our VDD edge with its own. It may stand at any site.
-    nearest = reach
     flipped = shapes.transformed(db.Trans(db.Trans.M0, 0, 0))
-    for placed in (flipped, flipped.moved(0, 2 * shapes_height)):
-        for shift in range(-shapes_width, width + step, step):
-            neighbour = placed.moved(shift, 0)
-            if not (area & neighbour).is_empty():
-                return 0.0
-            for pair in area.separation_check(neighbour, round(reach / dbu)).each():
-                nearest = min(nearest, round(pair.distance() * dbu, 6))
-    return nearest
+    neighbours = [placed.moved(shift, 0)
+                  for placed in (flipped, flipped.moved(0, 2 * shapes_height))
+                  for shift in range(-shapes_width, width + step, step)]
+    return _nearest(area, neighbours, dbu, reach)
 
 
 def _kit_shapes(name, layer_name, kit):
