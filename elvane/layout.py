@@ -73,7 +73,8 @@ class Drawing:
         """Flattens the PCells and keeps only our own pins and labels.
 
         The kit's PCells carry pin shapes and texts of their own (sub!, well,
-        the resistor's value); left in, Magic would name nets after them.
+        the resistor's value), which could give nets those names in extraction.
+        Pin shapes are datatype 2 on every metal of the kit's layer map.
         """
         own_texts = {}
         for index in self.layout.layer_indexes():
