@@ -282,3 +282,23 @@ def secprot_cpad_ff(vdd, resistors, dantenna=(5.0, 5.0), dpantenna=(5.0, 5.0), p
     total = junction_cap_ff("dantenna", *antenna_size(*dantenna), vr=pad, folder=folder)
     total += junction_cap_ff("dpantenna", *antenna_size(*dpantenna), vr=vdd - pad, folder=folder)
     return total + sum(rsil_cap_ff(w, l, folder=folder) for w, l in resistors)
+
+
+def secprot_hand(schematic, res_corner="typ", temp=27.0, vdd=1.2, folder=None):
+    """Hand figures of elvane_secprot from its schematic: (series ohm, pad capacitance fF at 0.9 V)."""
+    from elvane import cdl
+
+    cell = cdl.read(schematic, "elvane_secprot")
+
+    def sizes(model):
+        found = [(d.size("w"), d.size("l")) for d in cell.devices.values() if d.model == model]
+        if not found:
+            raise ModelCardError(f"{schematic} has no {model}")
+        return found
+
+    resistors = sizes("rsil")
+    if len(sizes("dantenna")) != 1 or len(sizes("dpantenna")) != 1:
+        raise ModelCardError(f"{schematic} must hold one dantenna and one dpantenna")
+    ohms = sum(rsil_ohm(w, l, res_corner, temp, folder=folder) for w, l in resistors)
+    cpad = secprot_cpad_ff(vdd, resistors, sizes("dantenna")[0], sizes("dpantenna")[0], folder=folder)
+    return ohms, cpad

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from elvane import cdl, characterise, modelcard
+from elvane import characterise, modelcard
 from elvane.characterise import CharacteriseError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -11,19 +11,12 @@ COMMITTED = ROOT / "views" / "tables" / "elvane_secprot.csv"
 CASES = Path(__file__).parent / "cases" / "tables"
 
 
-def runs(model):
-    cell = cdl.read(SCHEMATIC, "elvane_secprot")
-    return [(d.size("w"), d.size("l")) for d in cell.devices.values() if d.model == model]
-
-
 def hand_ohm(res, temp):
-    return sum(modelcard.rsil_ohm(w, l, res, temp) for w, l in runs("rsil"))
+    return modelcard.secprot_hand(SCHEMATIC, res, temp)[0]
 
 
 def hand_cpad():
-    cell = cdl.read(SCHEMATIC, "elvane_secprot")
-    size = lambda name: (cell.device(name).size("w"), cell.device(name).size("l"))
-    return modelcard.secprot_cpad_ff(1.2, runs("rsil"), dantenna=size("XD1"), dpantenna=size("XD2"))
+    return modelcard.secprot_hand(SCHEMATIC)[1]
 
 
 @pytest.fixture(scope="module")

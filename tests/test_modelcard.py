@@ -130,3 +130,11 @@ def test_garbled_sheet_resistance(corner, message):
 def test_garbled_rsil(folder, message):
     with pytest.raises(ModelCardError, match=message):
         modelcard.rsil_card("typ", CASES / folder)
+
+
+def test_secprot_hand_needs_its_devices(tmp_path):
+    schematic = tmp_path / "elvane_secprot.cdl"
+    schematic.write_text(".SUBCKT elvane_secprot PAD CORE VDD VSS\nXR1 PAD CORE VSS rsil w=2u l=13u\n"
+                         "XD1 VSS CORE dantenna w=5u l=5u\n.ENDS\n")
+    with pytest.raises(ModelCardError, match="no dpantenna"):
+        modelcard.secprot_hand(schematic)

@@ -155,3 +155,13 @@ def test_no_kit(tmp_path, monkeypatch):
     (tmp_path / "nokit").mkdir()
     with pytest.raises(spice.SpiceError, match="kit ihp-sg13g2 is missing"):
         run(tmp_path, "good.sp")
+
+
+def test_corners_equal_the_specification():
+    import tomllib
+    limits = tomllib.loads((Path(__file__).resolve().parents[1] / "signoff" / "elvane.limits.toml").read_text())
+    assert limits["corner"]
+    for row in limits["corner"]:
+        corner = spice.corner(row["name"])
+        assert (corner.process, corner.vdd, corner.temp, corner.res, corner.cap) == \
+            (row["process"], row["vdd"], row["temp"], row["res"], row["cap"])
