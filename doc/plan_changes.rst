@@ -127,3 +127,46 @@ row of kit cells (fill cells among them) may share either edge, which gives the 
 the rails (P6 in the design review). ``tests/test_slice.py`` places every kit cell beside
 the slice in both flips, and as a flipped row above and below it, and measures the
 distance.
+
+Bias cell and pair width
+------------------------
+
+This replaces the bias cell's row in section The central five, the paragraph on the
+bias cell below it, and the pair width in section Process and operating conditions.
+
+Pairs of 4 um do not steer the whole tail current with a 300 mV input once they are
+hot. A chain of elvane_cmlbuf_2 with 4 um pairs settles at 242 to 261 mV at 125 C on
+the typical corner, and a data pair on a clock pair driven from that chain gives 202 to
+235 mV (the decision runs, ``tests/cases/bias_decision``). The data pairs and the clock
+pair of the buffer and of the replica are therefore 8 um by 0.13 um. Tails stay at
+8 um by 0.5 um. Two-level cells are sized from their own benches in steps 3 and 7.
+
+elvane_bias holds the drop across a replica load at VREF/2. The cell contains:
+
+- a reference made of four rppd units in series (R_ref), which an NMOS-input amplifier
+  holds at VREF through a PMOS (MPF), so that it carries VREF/R_ref;
+- a PMOS copy of that current (MPC) and an NMOS mirror that draws it through two more
+  units (R_T) from VDD, so that node T sits at VDD - VREF x R_T/R_ref = VDD - VREF/2;
+- a replica half-circuit, that is a load of the cells' own rppd (R_X, equal to R_L)
+  over an 8 um data device and an 8 um clock device with their gates at VDD and a tail
+  of the tails' own size on VBN;
+- a symmetrical OTA with NMOS inputs that drives VBN until the replica's drain X equals
+  T, and a 4 um by 4 um NMOS capacitor on VBN that makes VBN the loop's dominant pole;
+- a start-up path that pulls VBN up while it is near 0 V and lets go once the tails
+  conduct.
+
+Every tail on VBN then copies I_tail = (VREF/2)/R_X. With R_X equal to the loads, the
+fully steered swing I_tail x R_L is VREF/2, whatever the resistor corner, and the tail
+current moves with R_X (about -10% to +11% over res_wcs, res_bcs and temperature). The
+replica's drain sits at the level of a cell's low output, so its data device works in
+saturation like a cell's, and its tail node follows a two-level cell's.
+
+The plan's two schemes coincide in this circuit. A current bias with R_ref of the
+loads' type gives the same I_tail x R_L, and a half-circuit that regulates its own swing
+sees only the conducting side, so neither sees the current that the off side of a pair
+still carries. Steering is what the 8 um pairs buy.
+
+The second amplifier is a symmetrical OTA because its inputs sit near VDD - 0.3 V while
+its output (VBN) sits near 0.55 V. A plain NMOS pair with a PMOS mirror then has its
+output below its own source plus a saturation voltage, and the first schematic runs left
+up to 80 mV between X and T at 125 C.

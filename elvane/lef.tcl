@@ -20,11 +20,29 @@ if {[lsearch [cellname list allcells] $cell] < 0} { fail "$gds has no cell $cell
 load $cell
 select top cell
 
-# pin labels become ports; the supplies get their use, every port is inout
+# port directions from the cell's Verilog model
+set verilog [file join [file dirname [info script]] .. cells $cell $cell.v]
+if {![file exists $verilog]} { fail "no Verilog model $verilog" }
+set handle [open $verilog]
+set model [read $handle]
+close $handle
+array set direction {}
+foreach {match kind name} [regexp -all -inline {\m(input|output|inout)\s+(?:wire\s+)?(\w+)} $model] {
+    set direction($name) $kind
+}
+
+# pin labels become ports; labels of inner nets (TAIL) do not
 port makeall
+set names {}
 for {set index [port first]} {$index >= 0} {set index [port $index next]} {
-    set name [port $index name]
-    port $name class inout
+    lappend names [port $index name]
+}
+foreach name $names {
+    if {![info exists direction($name)]} {
+        port $name remove
+        continue
+    }
+    port $name class $direction($name)
     switch -- $name {
         VDD { port $name use power }
         VSS { port $name use ground }
@@ -32,6 +50,10 @@ for {set index [port first]} {$index >= 0} {set index [port $index next]} {
     }
 }
 property LEFclass $class
+if {$class eq "CORE"} {
+    property LEFsite CoreSite
+    property LEFsymmetry "X Y"
+}
 
 file mkdir $outdir
 if {[catch {lef write [file join $outdir $cell.lef] -pinonly} message]} { fail "lef write: $message" }

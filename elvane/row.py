@@ -1,0 +1,108 @@
+"""The frame every row cell starts from, and its pin tracks."""
+
+import klayout.db as db
+
+from elvane import kit, slice
+from elvane.layout import Drawing, um
+
+# Ties under the rails, one contact in the middle of every site. The substrate tie's
+# pSD also passes the side edges, so it still encloses the tie's Activ in a cell alone.
+TIE_HEIGHT = 0.30
+
+SIGNAL_PIN_LAYER = slice.DIFFERENTIAL_PIN_LAYER
+
+
+def track_x(track, metal=SIGNAL_PIN_LAYER):
+    return round(slice.TRACK_OFFSET + track * slice.TRACK_PITCH[metal], 3)
+
+
+def cut(drawing, layer, x, y):
+    """A square via or contact of the kit's one size, centred on (x, y)."""
+    half = kit.rule(f"{_rule_prefix(layer)}.a") / 2
+    return drawing.box(layer, x - half, y - half, x + half, y + half)
+
+
+def landing(layer):
+    """Half side of a square metal pad that encloses a via on every side by its end rule."""
+    return round(kit.rule(f"{_rule_prefix(layer)}.a") / 2 + kit.rule(f"{_rule_prefix(layer)}.c1"), 3)
+
+
+def _rule_prefix(layer):
+    return {"Cont": "Cnt", "Via1": "V1"}.get(layer, "Vn")
+
+
+class Row:
+    """A row cell being drawn, started with its frame."""
+
+    def __init__(self, name, sites):
+        if sites < 1 or sites != int(sites):
+            raise ValueError(f"{name}: a row cell is a whole number of sites wide, not {sites}")
+        self.sites = int(sites)
+        self.width = round(self.sites * slice.SITE_WIDTH, 3)
+        self.height = slice.ROW_HEIGHT
+        self.drawing = Drawing(name)
+
+        self.drawing.box("prBoundary", 0, 0, self.width, self.height, "boundary")
+        self._rails()
+        self._ties()
+        self._nwell()
+        self._bias_track()
+
+    def _rails(self):
+        half = slice.RAIL_WIDTH / 2
+        for net, y in slice.RAILS.items():
+            self.drawing.pin(net, slice.RAIL_LAYER, 0, y - half, self.width, y + half)
+
+    def _ties(self):
+        half = TIE_HEIGHT / 2
+        enclosure = kit.rule("pSD.c1")
+        for y in slice.RAILS.values():
+            self.drawing.box("Activ", 0, y - half, self.width, y + half)
+            for site in range(self.sites):
+                cut(self.drawing, "Cont", (site + 0.5) * slice.SITE_WIDTH, y)
+
+        # substrate tie under VSS; the tie under VDD is N+ in the NWell
+        y = slice.RAILS["VSS"]
+        self.drawing.box("pSD", -enclosure, y - half - enclosure, self.width + enclosure, y + half + enclosure)
+
+    def _nwell(self):
+        side = slice.NWELL_SIDE_OVERHANG
+        self.drawing.box("NWell", -side, slice.NWELL_BOTTOM, self.width + side,
+                         self.height + slice.NWELL_TOP_OVERHANG)
+
+    def _bias_track(self):
+        half = slice.BIAS_WIDTH / 2
+        self.drawing.pin(slice.BIAS_NET, slice.BIAS_LAYER, 0, slice.BIAS_CENTRE - half,
+                         self.width, slice.BIAS_CENTRE + half)
+
+    # Signal pins
+
+    def centre_tracks(self):
+        """The two Metal2 tracks either side of the middle of a cell of an odd number of sites."""
+        pitch = slice.TRACK_PITCH[SIGNAL_PIN_LAYER]
+        middle = (self.width / 2 - slice.TRACK_OFFSET) / pitch
+        if abs(middle - round(middle)) < 1e-6:
+            raise ValueError(f"{self.drawing.name}: {self.sites} sites put a track on the middle line")
+        left = int(middle)
+        return left, left + 1
+
+    def pin(self, net, track, bottom, top):
+        """A signal pin of the least width on a Metal2 track."""
+        half = kit.rule("Mn.a") / 2
+        x = track_x(track)
+        if not (half <= x <= self.width - half):
+            raise ValueError(f"{self.drawing.name}: track {track} of pin {net} is outside the cell")
+        self.drawing.pin(net, SIGNAL_PIN_LAYER, x - half, bottom, x + half, top)
+
+    def differential_pins(self, true_net, complement_net, left_track, bottom, top, true_left=True):
+        """The true pin and its complement on neighbouring tracks."""
+        step = round(slice.DIFFERENTIAL_PIN_PITCH / slice.TRACK_PITCH[SIGNAL_PIN_LAYER])
+        nets = (true_net, complement_net) if true_left else (complement_net, true_net)
+        self.pin(nets[0], left_track, bottom, top)
+        self.pin(nets[1], left_track + step, bottom, top)
+
+    def label(self, net, metal, x, y):
+        """A net name on metal, with no pin shape, for nets that benches probe."""
+        number, datatype = kit.label_layer(metal)
+        index = self.drawing.layout.layer(number, datatype)
+        self.drawing.top.shapes(index).insert(db.Text(net, um(x), um(y)))
