@@ -135,11 +135,13 @@ This replaces the bias cell's row in section The central five, the paragraph on 
 bias cell below it, and the pair width in section Process and operating conditions.
 
 Pairs of 4 um do not steer the whole tail current with a 300 mV input once they are
-hot. A chain of elvane_cmlbuf_2 with 4 um pairs settles at 242 to 261 mV at 125 C on
-the typical corner, and a data pair on a clock pair driven from that chain gives 202 to
-235 mV (the decision runs, ``tests/cases/bias_decision``). The data pairs and the clock
-pair of the buffer and of the replica are therefore 8 um by 0.13 um. Tails stay at
-8 um by 0.5 um. Two-level cells are sized from their own benches in steps 3 and 7.
+hot. At 125 C a chain of elvane_cmlbuf_2 with 4 um pairs settles at 202 to 249 mV, and a
+data pair on a clock pair driven from that chain gives 195 to 254 mV, over tt and ss and
+the three resistor corners (the decision runs, ``tests/cases/bias_decision``). The
+buffer's pair and the replica's data and clock devices are therefore 8 um by 0.13 um.
+Tails stay at 8 um by 0.5 um. Two-level cells are sized from their own benches in steps
+3 and 7, and the decision runs put them at about 12 um. Every device is drawn in fingers of
+0.8 um, and the schematics give the finger count.
 
 elvane_bias holds the drop across a replica load at VREF/2. The cell contains:
 

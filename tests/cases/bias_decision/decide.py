@@ -18,7 +18,7 @@ MODELS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice"
 SUPPLY = {"tt": 1.20, "ss": 1.08}
 RESISTORS = ("typ", "wcs", "bcs")
 TEMPERATURES = (-40, 27, 125)
-WIDTHS = ("4u", "8u", "16u")
+WIDTHS = {"4u": 5, "8u": 10, "12u": 15, "16u": 20}
 
 DECK = """Bias decision, {mos} res_{res} {temp} C, pairs {wp}
 .lib {models}/models/cornerMOSlv.lib mos_{mos}
@@ -33,15 +33,15 @@ VAN an0 0 {low}
 VC c0 0 {vdd}
 VCN cn0 0 {low}
 XB vref vbn vdd 0 elvane_bias
-Xd1 a0 an0 d1 dn1 vbn vdd 0 buffer wp={wp}
-Xd2 d1 dn1 d2 dn2 vbn vdd 0 buffer wp={wp}
-Xd3 d2 dn2 d3 dn3 vbn vdd 0 buffer wp={wp}
-Xd4 d3 dn3 d4 dn4 vbn vdd 0 buffer wp={wp}
-Xc1 c0 cn0 c1 cn1 vbn vdd 0 buffer wp={wp}
-Xc2 c1 cn1 c2 cn2 vbn vdd 0 buffer wp={wp}
-Xc3 c2 cn2 c3 cn3 vbn vdd 0 buffer wp={wp}
-Xst d3 dn3 c3 cn3 s sn vbn vdd 0 stack wp={wp}
-Xsl s sn sl sln vbn vdd 0 buffer wp={wp}
+Xd1 a0 an0 d1 dn1 vbn vdd 0 buffer wp={wp} fingers={fingers}
+Xd2 d1 dn1 d2 dn2 vbn vdd 0 buffer wp={wp} fingers={fingers}
+Xd3 d2 dn2 d3 dn3 vbn vdd 0 buffer wp={wp} fingers={fingers}
+Xd4 d3 dn3 d4 dn4 vbn vdd 0 buffer wp={wp} fingers={fingers}
+Xc1 c0 cn0 c1 cn1 vbn vdd 0 buffer wp={wp} fingers={fingers}
+Xc2 c1 cn1 c2 cn2 vbn vdd 0 buffer wp={wp} fingers={fingers}
+Xc3 c2 cn2 c3 cn3 vbn vdd 0 buffer wp={wp} fingers={fingers}
+Xst d3 dn3 c3 cn3 s sn vbn vdd 0 stack wp={wp} fingers={fingers}
+Xsl s sn sl sln vbn vdd 0 buffer wp={wp} fingers={fingers}
 .control
 op
 print v(d3) v(s) i(v.xd3.vt) i(v.xst.vt) v(xd3.tail) v(xst.tail) v(vbn)
@@ -62,7 +62,7 @@ def run(folder, mos, res, temp, wp):
     (work / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     vdd = SUPPLY[mos]
     (work / "run.cir").write_text(DECK.format(
-        mos=mos, res=res, temp=temp, wp=wp, vdd=vdd, low=round(vdd - 0.3, 3), models=MODELS,
+        mos=mos, res=res, temp=temp, wp=wp, fingers=WIDTHS[wp], vdd=vdd, low=round(vdd - 0.3, 3), models=MODELS,
         bias=ROOT / "cells/elvane_bias/elvane_bias.cdl", cells=HERE / "cells.inc"))
     env = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
     done = subprocess.run(["ngspice", "-b", "run.cir"], cwd=work, env=env, capture_output=True, text=True)
