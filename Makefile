@@ -8,7 +8,7 @@ CONFIG := signoff/elvane.toml
 
 # blocks get LEF CLASS BLOCK, every other cell CLASS CORE
 BLOCKS := elvane_secprot
-CELLS := $(BLOCKS)
+CELLS := $(BLOCKS) elvane_cmlbuf_2 elvane_bias
 # cells with a measured table and a datasheet
 MEASURED := elvane_secprot
 

@@ -7,6 +7,8 @@ from pathlib import Path
 
 # cell name: recipe module
 RECIPES = {
+    "elvane_bias": "elvane.cells.bias",
+    "elvane_cmlbuf_2": "elvane.cells.cmlbuf",
     "elvane_secprot": "elvane.cells.secprot",
 }
 
