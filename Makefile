@@ -10,7 +10,7 @@ CONFIG := signoff/elvane.toml
 BLOCKS := elvane_secprot
 CELLS := $(BLOCKS) elvane_cmlbuf_2 elvane_bias
 # cells with a measured table and a datasheet
-MEASURED := elvane_secprot
+MEASURED := elvane_secprot elvane_cmlbuf_2 elvane_bias
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
@@ -63,6 +63,10 @@ tables: $(TABLES)
 
 build/tables/%.csv: build/extracted/%.spice benches/*.sp elvane/characterise.py elvane/spice.py $(VENV)/.done
 	$(PY) -m elvane.characterise build/extracted build/tables $*
+
+# benches that hold the other CML cell as well
+build/tables/elvane_cmlbuf_2.csv: build/extracted/elvane_bias.spice
+build/tables/elvane_bias.csv: build/extracted/elvane_cmlbuf_2.spice
 
 datasheets: $(DATASHEETS)
 

@@ -1,6 +1,6 @@
-"""Measured tables: each cell's bench over corners and temperatures, on its extracted netlist.
+"""Measured tables: each cell's bench over corners and temperatures, on the extracted netlists.
 
-python -m elvane.characterise EXTRACTED OUTDIR [CELL ...]
+python -m elvane.characterise EXTRACTED OUTDIR [CELL ...] [-j JOBS]
 """
 
 import argparse
@@ -18,11 +18,23 @@ ROOT = Path(__file__).resolve().parents[1]
 # cell: (bench, figures in table order)
 BENCHES = {
     "elvane_secprot": ("benches/secprot.sp", ("rser_ohm", "cpad_ff", "leak_na")),
+    "elvane_cmlbuf_2": ("benches/cmlbuf_2.sp", ("swing_mv", "itail_ua", "vtail_v", "delay_ps", "fmax_ghz")),
+    "elvane_bias": ("benches/bias.sp", ("itail_ua", "start_us", "vbn_v", "overshoot_pct")),
+}
+
+# cells whose bench holds other cells too, whose netlists come from the same folder
+OTHERS = {
+    "elvane_cmlbuf_2": ("elvane_bias",),
+    "elvane_bias": ("elvane_cmlbuf_2",),
 }
 
 # the datasheet's conditions: the typical corner and the slow corner, each at three temperatures
 CORNERS = ("typ_1p20V_27C", "slow_1p08V_125C")
 TEMPERATURES = (-40, 27, 125)
+
+# CML cells are also run with each corner's resistors at res_bcs, where the tails run
+# hottest and the hot pairs steer least
+BEST_RESISTORS = {"elvane_cmlbuf_2", "elvane_bias"}
 
 DIGITS = 5
 
@@ -31,31 +43,46 @@ class CharacteriseError(RuntimeError):
     pass
 
 
-def conditions():
-    return [(name, temp) for name in CORNERS for temp in TEMPERATURES]
+def conditions(cell=None):
+    """(corner, temp, res) in table order; res is None where the corner's own resistors serve."""
+    resistors = (None, "bcs") if cell in BEST_RESISTORS else (None,)
+    return [(name, temp, res) for name in CORNERS for res in resistors for temp in TEMPERATURES]
 
 
-def measure(cell, netlist, folder, workers=None):
-    """One row per condition: {corner, process, vdd, temp, figure...}, in the order of conditions()."""
+def others_of(cell, netlist):
+    """The netlists of the other cells in the cell's bench, beside its own with the same suffix."""
+    netlist = Path(netlist)
+    return [netlist.with_name(f"{other}{netlist.suffix}") for other in OTHERS.get(cell, ())]
+
+
+def measure(cell, netlist, folder, workers=None, others=None):
+    """One row per condition: {corner, process, vdd, temp, figure...}, in the order of conditions().
+
+    others are the netlists of the other cells in the bench, by default found beside the cell's own.
+    """
     if cell not in BENCHES:
         raise CharacteriseError(f"no bench for {cell}; known: {', '.join(sorted(BENCHES))}")
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise CharacteriseError(f"no extracted netlist {netlist}; run signoff extract first")
+    netlists = [Path(netlist), *map(Path, others_of(cell, netlist) if others is None else others)]
+    for path in netlists:
+        if not path.is_file():
+            raise CharacteriseError(f"no extracted netlist {path}; run signoff extract first")
     bench, figures = BENCHES[cell]
     folder = Path(folder)
 
     def one(condition):
-        name, temp = condition
-        corner = spice.corner(name, temp=temp)
-        values = spice.run(ROOT / bench, netlist, corner, folder / f"{name}_{temp}C", figures=figures)
+        name, temp, res = condition
+        corner = spice.corner(name, temp=temp, **({"res": res} if res else {}))
+        run_folder = folder / f"{name}{f'_res_{res}' if res else ''}_{temp}C"
+        values = spice.run(ROOT / bench, netlists, corner, run_folder, figures=figures)
         row = {"corner": name, "process": corner.process, "vdd": corner.vdd, "temp": temp}
+        if cell in BEST_RESISTORS:
+            row["res"] = corner.res
         row.update({figure: values[figure] for figure in figures})
         return row
 
     # each ngspice run is single-threaded, so one worker a core
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
-        return list(pool.map(one, conditions()))
+        return list(pool.map(one, conditions(cell)))
 
 
 def table(cell, rows):
@@ -63,10 +90,12 @@ def table(cell, rows):
     if not rows:
         raise CharacteriseError(f"{cell}: no rows to write")
     _, figures = BENCHES[cell]
-    columns = ["corner", "process", "vdd", "temp", *figures]
+    columns = ["corner", "process", *(["res"] if cell in BEST_RESISTORS else []), "vdd", "temp", *figures]
     out = io.StringIO()
-    out.write(f"# {cell} measured table, written by elvane/characterise.py from {BENCHES[cell][0]} "
-              f"on the netlist of signoff extract\n")
+    source = "the netlist of signoff extract"
+    if cell in OTHERS:
+        source = f"the netlists of signoff extract for {' and '.join((cell, *OTHERS[cell]))}"
+    out.write(f"# {cell} measured table, written by elvane/characterise.py from {BENCHES[cell][0]} on {source}\n")
     writer = csv.writer(out, lineterminator="\n")
     writer.writerow(columns)
     for row in rows:
@@ -90,7 +119,7 @@ def read_table(path):
             raise CharacteriseError(f"{path}: a row has {'more' if None in row else 'fewer'} columns than the header")
         parsed = {}
         for key, value in row.items():
-            if key in ("corner", "process"):
+            if key in ("corner", "process", "res"):
                 parsed[key] = value
                 continue
             try:
@@ -108,10 +137,11 @@ def main(argv=None):
     parser.add_argument("extracted", type=Path, help="folder of the netlists that signoff extract wrote")
     parser.add_argument("out", type=Path)
     parser.add_argument("cells", nargs="*")
+    parser.add_argument("-j", "--jobs", type=int, help="runs at a time (default: one a core)")
     args = parser.parse_args(argv)
     args.out.mkdir(parents=True, exist_ok=True)
     for cell in args.cells or sorted(BENCHES):
-        rows = measure(cell, args.extracted / f"{cell}.spice", args.out / "runs" / cell)
+        rows = measure(cell, args.extracted / f"{cell}.spice", args.out / "runs" / cell, workers=args.jobs)
         path = args.out / f"{cell}.csv"
         path.write_text(table(cell, rows))
         print(f"{cell}: {len(rows)} conditions -> {path}")

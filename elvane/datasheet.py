@@ -22,6 +22,20 @@ SUMMARIES = {
         "BLOCK) with Metal1 rails on its bottom (VSS) and top (VDD) edges and its signal "
         "pins on Metal2."
     ),
+    "elvane_cmlbuf_2": (
+        "CML buffer with a 200 uA tail. An sg13_lv_nmos pair of 8 um devices steers the tail "
+        "current between two 1.5 kohm rppd loads, so Y follows A with a 300 mV single-ended "
+        "swing below VDD. The tail takes its gate from the VBN track, which elvane_bias at the "
+        "start of the row drives. It is a row cell on CoreSite with the kit's rails and the VBN "
+        "track on Metal3 across its whole width."
+    ),
+    "elvane_bias": (
+        "Bias cell at the start of every CML row. It drives the VBN track so that a replica of "
+        "a two-level cell's conducting side, with a load of the cells' own rppd, drops VREF/2 "
+        "across that load. Every tail on the track then carries about 200 uA and every cell "
+        "swings about 300 mV, whatever the resistor corner. VREF is the chip's 0.60 V reference. "
+        "It is a row cell on CoreSite and joins the row's VBN track by abutment."
+    ),
 }
 
 # figure: column heading
@@ -29,6 +43,14 @@ HEADINGS = {
     "rser_ohm": "PAD to CORE (ohm)",
     "cpad_ff": "C at PAD, 10 MHz (fF)",
     "leak_na": "Leakage into PAD (nA)",
+    "swing_mv": "Swing (mV)",
+    "itail_ua": "Tail (uA)",
+    "vtail_v": "Tail node (V)",
+    "delay_ps": "Delay (ps)",
+    "fmax_ghz": "Toggle rate (GHz)",
+    "start_us": "Start-up (us)",
+    "vbn_v": "VBN (V)",
+    "overshoot_pct": "Step overshoot (%)",
 }
 
 
@@ -57,6 +79,13 @@ def pins(lef, cell):
     if not found:
         raise DatasheetError(f"{lef} gives {cell} no pins")
     return [(p["name"], p["direction"], p["use"], ", ".join(p["layers"])) for p in found]
+
+
+def macro_class(lef, cell):
+    classes = [tokens[1] for tokens, _ in kit.lef_block(lef, "MACRO", cell) if tokens[0] == "CLASS" and len(tokens) > 1]
+    if len(classes) != 1:
+        raise DatasheetError(f"{lef} gives {cell} {len(classes)} CLASS statements, expected one")
+    return classes[0]
 
 
 def limits(bench, path=LIMITS):
@@ -111,16 +140,19 @@ def render(cell, table_path, lef_path, schematic_path, picture):
     devices = [(d.name, d.model, " ".join(d.nodes),
                 " ".join(f"{k}={v}" for k, v in d.params.items())) for d in subcircuit.devices.values()]
     out += [table_rst(["Device", "Model", "Nodes", "Size"], devices), ""]
-    out += [f"The block is {width:g} um by {height:g} um ({width * height:.1f} um2).", ""]
+    kind = "block" if macro_class(lef_path, cell) == "BLOCK" else "cell"
+    out += [f"The {kind} is {width:g} um by {height:g} um ({width * height:.1f} um2).", ""]
 
     out += ["Measured", "--------", ""]
     out += [f"Measured by the bench {bench} on the netlist that ``signoff extract`` writes, "
             f"through ``make views``. Each row is one run at the corner's process and supply "
             f"with the temperature shown.", ""]
-    headings = ["Corner", "Temp (C)", *(HEADINGS.get(f, f) for f in figures)]
-    body = [[row["corner"], f"{row['temp']:g}", *(f"{row[f]:.4g}" for f in figures)] for row in rows]
+    resistors = ["Resistors"] if "res" in rows[0] else []
+    headings = ["Corner", *resistors, "Temp (C)", *(HEADINGS.get(f, f) for f in figures)]
+    body = [[row["corner"], *([row["res"]] if resistors else []), f"{row['temp']:g}",
+             *(f"{row[f]:.4g}" for f in figures)] for row in rows]
     spec = [bound(*bounds[f]) if f in bounds else "" for f in figures]
-    body.append(["Specification", "", *spec])
+    body.append(["Specification", *([""] if resistors else []), "", *spec])
     out += [table_rst(headings, body), ""]
     return "\n".join(out)
 

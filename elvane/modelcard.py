@@ -1,4 +1,4 @@
-"""Values from the kit's diode and rsil model cards, and the hand calculations built on them."""
+"""Values from the kit's diode, rsil and rppd model cards, and the hand calculations built on them."""
 
 import dataclasses
 import math
@@ -133,10 +133,13 @@ def junction_cap_ff(model, area_um2, perim_um, vr, folder=None):
     return farads * 1e15
 
 
-# rsil
+# Resistors
+
+RESISTORS = ("rsil", "rppd")
+
 
 @dataclasses.dataclass(frozen=True)
-class Rsil:
+class Resistor:
     """Lengths in um, rzspec in ohm um, ca in F/um2 and cp in F/um."""
 
     rsh: float
@@ -154,9 +157,11 @@ class Rsil:
     tc2rc: float
 
 
-def sheet_resistance(res_corner, folder=None):
+def sheet_resistance(res_corner, folder=None, model="rsil"):
     if res_corner not in PASSIVES:
         raise ValueError(f"unknown res corner {res_corner!r}, expected one of {', '.join(PASSIVES)}")
+    if model not in RESISTORS:
+        raise ValueError(f"unknown resistor {model!r}, expected one of {', '.join(RESISTORS)}")
     path, text = read(folder, "cornerRES.lib")
     section = f"res_{res_corner}"
     lines = block(text, rf"\.lib\s+{section}", rf"\.endl(\s+{section})?", f"{path} section {section}")
@@ -164,86 +169,103 @@ def sheet_resistance(res_corner, folder=None):
     for line in lines:
         if re.match(r"(?i)\.param\s", line):
             values |= assignments(line.split(None, 1)[1], f"{path} section {section}")
-    if "rsh_rsil" not in values:
-        raise ModelCardError(f"{path} section {section} sets no rsh_rsil")
-    return number(values["rsh_rsil"], f"{section} rsh_rsil")
+    if f"rsh_{model}" not in values:
+        raise ModelCardError(f"{path} section {section} sets no rsh_{model}")
+    return number(values[f"rsh_{model}"], f"{section} rsh_{model}")
 
 
-def rsil_card(res_corner="typ", folder=None):
+def resistor_card(model, res_corner="typ", folder=None):
+    if model not in RESISTORS:
+        raise ValueError(f"unknown resistor {model!r}, expected one of {', '.join(RESISTORS)}")
     path, text = read(folder, "resistors_mod.lib")
-    lines = block(text, r"\.subckt\s+rsil\s+.*", r"\.ends(\s+rsil)?", f"{path} subckt rsil")
-    params, model = {}, {}
+    lines = block(text, rf"\.subckt\s+{model}\s+.*", rf"\.ends(\s+{model})?", f"{path} subckt {model}")
+    params, card = {}, {}
     for line in lines:
         if re.match(r"(?i)\.param\s", line):
-            params |= assignments(line.split(None, 1)[1], "rsil .param")
+            params |= assignments(line.split(None, 1)[1], f"{model} .param")
         elif match := re.fullmatch(r"(?i)\.model\s+\S+\s+r3_cmc\s*(.*)", line):
-            model = assignments(match[1], "rsil's r3_cmc card")
-    if not model:
-        raise ModelCardError(f"{path}: rsil has no r3_cmc card")
+            card = assignments(match[1], f"{model}'s r3_cmc card")
+    if not card:
+        raise ModelCardError(f"{path}: {model} has no r3_cmc card")
 
     def plain(table, key, what):
         if key not in table:
-            raise ModelCardError(f"{path}: rsil's {what} has no {key}")
+            raise ModelCardError(f"{path}: {model}'s {what} has no {key}")
         return table[key].replace(" ", "").lower()
 
     # The hand formulas hold only while the kit writes these the same way
     expected = {"leff": "(b+1)*l+(2/kappa*weff+ps)*b", "a0": "0.5*(leff+lhead)*w", "p0": "leff+lhead+w"}
     for key, text_wanted in expected.items():
         if not plain(params, key, ".param").startswith(text_wanted):
-            raise ModelCardError(f"{path}: rsil's {key} is {params[key]}, not {text_wanted}")
+            raise ModelCardError(f"{path}: {model}'s {key} is {params[key]}, not {text_wanted}")
     if not plain(params, "rz", ".param").startswith("rzspec/w"):
-        raise ModelCardError(f"{path}: rsil's rz is {params['rz']}, not rzspec/w")
-    for key, wanted in (("rsh", "rsh_rsil"), ("rc", "rz")):
-        if plain(model, key, "r3_cmc card") != wanted:
-            raise ModelCardError(f"{path}: rsil's r3_cmc card has {key} = {model[key]}, not {wanted}")
+        raise ModelCardError(f"{path}: {model}'s rz is {params['rz']}, not rzspec/w")
+    for key, wanted in (("rsh", f"rsh_{model}"), ("rc", "rz")):
+        if plain(card, key, "r3_cmc card") != wanted:
+            raise ModelCardError(f"{path}: {model}'s r3_cmc card has {key} = {card[key]}, not {wanted}")
     weff = re.fullmatch(r"w([+-].+)", plain(params, "weff", ".param"))
     if not weff:
-        raise ModelCardError(f"{path}: rsil's weff is {params['weff']}, not w plus an offset")
+        raise ModelCardError(f"{path}: {model}'s weff is {params['weff']}, not w plus an offset")
 
-    def value(table, key, what):
+    def value(table, key, what, default=None):
+        if default is not None and key not in table:
+            return default
         word = plain(table, key, what)
-        return number(params[word] if word in params else word, f"rsil {key}")
+        return number(params[word] if word in params else word, f"{model} {key}")
 
-    return Rsil(
-        rsh=sheet_resistance(res_corner, folder),
+    return Resistor(
+        rsh=sheet_resistance(res_corner, folder, model),
         rzspec=value(params, "rzspec", ".param") * 1e6,
         kappa=value(params, "kappa", ".param"),
         ps=value(params, "ps", ".param") * 1e6,
-        weff_offset=number(weff[1], "rsil weff offset") * 1e6,
+        weff_offset=number(weff[1], f"{model} weff offset") * 1e6,
         # The card's xw, ca and cp are per um, as kit runs show: the width is w + 0.02 um at w = 1 and 2 um
         # with xw = 0.01, and the capacitance is ca A + cp P with A in um2 and P in um
-        xw=value(model, "xw", "r3_cmc card"),
+        xw=value(card, "xw", "r3_cmc card"),
         lhead=value(params, "lhead", ".param") * 1e6,
-        ca=value(model, "ca", "r3_cmc card"),
-        cp=value(model, "cp", "r3_cmc card"),
-        tc1=value(model, "tc1", "r3_cmc card"),
-        tc2=value(model, "tc2", "r3_cmc card"),
-        tc1rc=value(model, "tc1rc", "r3_cmc card"),
-        tc2rc=value(model, "tc2rc", "r3_cmc card"),
+        ca=value(card, "ca", "r3_cmc card"),
+        cp=value(card, "cp", "r3_cmc card"),
+        tc1=value(card, "tc1", "r3_cmc card"),
+        tc2=value(card, "tc2", "r3_cmc card"),
+        tc1rc=value(card, "tc1rc", "r3_cmc card"),
+        # rppd's card leaves out tc2rc, which r3_cmc then takes as 0
+        tc2rc=value(card, "tc2rc", "r3_cmc card", default=0.0),
     )
 
 
-def _rsil_lengths(card, w, l, bends):
+def rsil_card(res_corner="typ", folder=None):
+    return resistor_card("rsil", res_corner, folder)
+
+
+def _lengths(card, w, l, bends, model="rsil"):
     if w <= 0 or l <= 0:
-        raise ValueError(f"rsil needs w and l above 0, not {w} and {l}")
+        raise ValueError(f"{model} needs w and l above 0, not {w} and {l}")
     if bends < 0 or int(bends) != bends:
         raise ValueError(f"bends must be a whole number, 0 or more, not {bends}")
     weff = w + card.weff_offset
     return (bends + 1) * l + (2 / card.kappa * weff + card.ps) * bends, weff
 
 
-def rsil_ohm(w, l, res_corner="typ", temp=27.0, bends=0, folder=None):
+def resistor_ohm(model, w, l, res_corner="typ", temp=27.0, bends=0, folder=None):
     """Sheet resistance times squares plus an end resistance rzspec/w at each of the two ends.
 
     w and l in um. The r3_cmc card takes rc as the resistance of one end and adds it at both (c1 = c2 = 1),
-    which a kit run shows: 4.5 ohm in all at w = 2 um.
+    which a kit run shows: 4.5 ohm in all for an rsil at w = 2 um.
     """
-    card = rsil_card(res_corner, folder)
-    length, weff = _rsil_lengths(card, w, l, bends)
+    card = resistor_card(model, res_corner, folder)
+    length, weff = _lengths(card, w, l, bends, model)
     step = temp - 27.0
     body = card.rsh * length / (weff + card.xw) * (1 + card.tc1 * step + card.tc2 * step**2)
     ends = 2 * card.rzspec / w * (1 + card.tc1rc * step + card.tc2rc * step**2)
     return body + ends
+
+
+def rsil_ohm(w, l, res_corner="typ", temp=27.0, bends=0, folder=None):
+    return resistor_ohm("rsil", w, l, res_corner, temp, bends, folder)
+
+
+def rppd_ohm(w, l, res_corner="typ", temp=27.0, bends=0, folder=None):
+    return resistor_ohm("rppd", w, l, res_corner, temp, bends, folder)
 
 
 def rsil_length(ohms, w, res_corner="typ", folder=None):
@@ -261,7 +283,7 @@ def rsil_cap_ff(w, l, bends=0, folder=None):
     The card's depletion potential (dp = 1000 V) leaves it flat with bias.
     """
     card = rsil_card("typ", folder)
-    length, _ = _rsil_lengths(card, w, l, bends)
+    length, _ = _lengths(card, w, l, bends)
     area = 0.5 * (length + card.lhead) * w
     perimeter = length + card.lhead + w
     return 2 * (card.ca * area + card.cp * perimeter) * 1e15
@@ -302,3 +324,29 @@ def secprot_hand(schematic, res_corner="typ", temp=27.0, vdd=1.2, folder=None):
     ohms = sum(rsil_ohm(w, l, res_corner, temp, folder=folder) for w, l in resistors)
     cpad = secprot_cpad_ff(vdd, resistors, sizes("dantenna")[0], sizes("dpantenna")[0], folder=folder)
     return ohms, cpad
+
+
+# CML loads and bias
+
+def schematic_rppd_ohm(schematic, cell, names, res_corner="typ", temp=27.0, folder=None):
+    """The named rppd devices of a cell's schematic in series, from the card."""
+    from elvane import cdl
+
+    subcircuit = cdl.read(schematic, cell)
+    total = 0.0
+    for name in names:
+        device = subcircuit.device(name)
+        if device.model != "rppd":
+            raise ModelCardError(f"{schematic}: {name} is {device.model}, not rppd")
+        bends = float(device.params.get("b", "0"))
+        total += rppd_ohm(device.size("w"), device.size("l"), res_corner, temp, bends, folder)
+    return total
+
+
+def bias_tail_ua(schematic, vref=0.6, res_corner="typ", temp=27.0, folder=None):
+    """The design equation of elvane_bias: VREF across R_ref sets a current that drops VREF R_T / R_ref
+    from VDD to T, and the loop holds the replica's drain X at T, so the tail carries that over R_X.
+    R_T / R_ref is 1/2 (two units over four), so the tail is (VREF / 2) / R_X."""
+    ohms = {group: schematic_rppd_ohm(schematic, "elvane_bias", names, res_corner, temp, folder)
+            for group, names in (("reference", ("XRR1", "XRR2", "XRR3", "XRR4")), ("copy", ("XRT1", "XRT2")), ("replica", ("XRX",)))}
+    return vref * ohms["copy"] / ohms["reference"] / ohms["replica"] * 1e6

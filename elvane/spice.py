@@ -121,8 +121,28 @@ def deck_body(text, folder=None):
     return "\n".join(kept)
 
 
+def netlists_of(netlist):
+    """One netlist or a list of them, as a list of paths. Two that define the same cell are refused."""
+    paths = [Path(netlist)] if isinstance(netlist, (str, os.PathLike)) else [Path(path) for path in netlist]
+    if not paths:
+        raise SpiceError("no netlist given")
+    if len({path.resolve() for path in paths}) != len(paths):
+        raise SpiceError("a netlist is given twice")
+    owner = {}
+    for path in paths:
+        if not path.is_file():
+            raise SpiceError(f"no netlist at {path}")
+        for name in map(str.lower, SUBCKT.findall(path.read_text(errors="replace"))):
+            if owner.setdefault(name, path) != path:
+                raise SpiceError(f"{name} is defined in both {owner[name]} and {path}")
+    return paths
+
+
 def prepare(deck, netlist, corner, folder, params=None):
-    """Write the run folder: the start-up file and the deck with models, temperature and vdd. Returns the deck's path."""
+    """Write the run folder: the start-up file and the deck with models, temperature and vdd. Returns the deck's path.
+
+    netlist is one path or a list of paths, each included once.
+    """
     if not isinstance(corner, Corner):
         raise SpiceError(f"not a corner: {corner!r}")
     if isinstance(deck, os.PathLike):
@@ -132,12 +152,11 @@ def prepare(deck, netlist, corner, folder, params=None):
         body = deck_body(deck_path.read_text(errors="replace"), deck_path.resolve().parent)
     else:
         body = deck_body(str(deck))
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise SpiceError(f"no netlist at {netlist}")
+    netlists = netlists_of(netlist)
 
     # A cell that the deck defines as well could be simulated in place of the netlist's
-    if shared := set(map(str.lower, SUBCKT.findall(body))) & set(map(str.lower, SUBCKT.findall(netlist.read_text(errors="replace")))):
+    held = {name.lower() for path in netlists for name in SUBCKT.findall(path.read_text(errors="replace"))}
+    if shared := set(map(str.lower, SUBCKT.findall(body))) & held:
         raise SpiceError(f"the deck defines {', '.join(sorted(shared))}, which the netlist holds")
 
     # Start-up file
@@ -150,7 +169,8 @@ def prepare(deck, netlist, corner, folder, params=None):
 
     # The corner's vdd comes after the deck, so that it overrides a default the deck may hold
     lines = [f"* run at {corner}", *model_lines(corner), ".option seed=1", f".temp {corner.temp!r}"]
-    lines += [f'.include "{netlist.resolve()}"', body, f".param vdd={corner.vdd!r}"]
+    lines += [f'.include "{path.resolve()}"' for path in netlists]
+    lines += [body, f".param vdd={corner.vdd!r}"]
     lines += [f".param {name}={value}" for name, value in (params or {}).items()]
     path = folder / "run.sp"
     path.write_text("\n".join(lines) + "\n.end\n")
@@ -194,7 +214,8 @@ def temperatures_of(text):
 
 
 def run(deck, netlist, corner, folder, figures=(), params=None, program="ngspice"):
-    """Run a deck (a path, or its text as a str) on a netlist at a corner, in its own folder. Returns {figure: value}."""
+    """Run a deck (a path, or its text as a str) on one netlist or a list of them at a corner, in its own folder.
+    Returns {figure: value}."""
     if isinstance(figures, str):
         figures = (figures,)
     executable = shutil.which(program)
@@ -207,9 +228,11 @@ def run(deck, netlist, corner, folder, figures=(), params=None, program="ngspice
     (path.parent / "run.err").write_text(done.stderr)
 
     where = f"see {path.parent}"
+    found = errors_of(done.stdout + "\n" + done.stderr)
     if done.returncode != 0:
-        raise SpiceError(f"ngspice exited with {done.returncode}; {where}")
-    if found := errors_of(done.stdout + "\n" + done.stderr):
+        cause = f" ({found[0]})" if found else ""
+        raise SpiceError(f"ngspice exited with {done.returncode}{cause}; {where}")
+    if found:
         raise SpiceError(f"ngspice: {found[0]}; {where}")
     temperatures = temperatures_of(done.stdout)
     if not temperatures:

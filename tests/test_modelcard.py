@@ -25,6 +25,13 @@ def test_rsil_card():
     assert [modelcard.sheet_resistance(corner, KIT_MODELS) for corner in ("typ", "wcs", "bcs")] == [7.0, 7.98, 6.02]
 
 
+def test_rppd_card():
+    card = modelcard.resistor_card("rppd", "typ", KIT_MODELS)
+    assert (card.rsh, card.rzspec, card.weff_offset, card.xw) == pytest.approx((260.0, 35.0, 0.006, 0.006))
+    assert (card.tc1, card.tc2, card.tc1rc, card.tc2rc) == pytest.approx((170e-6, 0.4e-6, -950e-6, 0.0))
+    assert [modelcard.sheet_resistance(corner, KIT_MODELS, "rppd") for corner in ("typ", "wcs", "bcs")] == [260.0, 286.0, 234.0]
+
+
 # Hand calculations
 
 def test_junction_cap_zero_bias():
@@ -52,6 +59,22 @@ def test_rsil_against_kit_run(tmp_path):
         assert values["long_ohm"] == pytest.approx(modelcard.rsil_ohm(2, 27.56, res, corner.temp), rel=1e-3)
         assert values["short_ohm"] == pytest.approx(modelcard.rsil_ohm(1, 2, res, corner.temp), rel=1e-3)
         assert values["bent_ohm"] == pytest.approx(modelcard.rsil_ohm(1, 10, res, corner.temp, bends=1), rel=1e-3)
+
+
+def test_rppd_ohm():
+    # 260 ohm/sq over 5.565 / (1 + 0.006 + 0.006) squares and 35 ohm at each end
+    assert modelcard.rppd_ohm(1, 5.565, folder=KIT_MODELS) == pytest.approx(260 * 5.565 / 1.012 + 70)
+
+
+def test_rppd_against_kit_run(tmp_path):
+    """The ends' own temperature coefficient (-950 ppm/K) is a tenth of the body's change at 125 C."""
+    for name, res in (("typ_1p20V_27C", "typ"), ("slow_1p08V_125C", "wcs")):
+        for temp in (-40, 125):
+            corner = spice.corner(name, temp=temp)
+            values = spice.run(HERE / "cases" / "rppd_bare.sp", HERE / "cases" / "rppd_bare.cdl", corner, tmp_path / f"{res}_{temp}")
+            assert values["load_ohm"] == pytest.approx(modelcard.rppd_ohm(1, 5.565, res, temp), rel=1e-3)
+            assert values["unit_ohm"] == pytest.approx(modelcard.rppd_ohm(0.5, 2.78, res, temp), rel=1e-3)
+            assert values["bent_ohm"] == pytest.approx(modelcard.rppd_ohm(1, 10, res, temp, bends=1), rel=1e-3)
 
 
 # Limits
@@ -87,6 +110,8 @@ def test_unknown_names():
         modelcard.junction_cap_ff("nokit", 25, 20, 0, KIT_MODELS)
     with pytest.raises(ValueError, match="unknown res corner"):
         modelcard.rsil_ohm(2, 10, "high", folder=KIT_MODELS)
+    with pytest.raises(ValueError, match="unknown resistor"):
+        modelcard.resistor_ohm("nokit", 2, 10, folder=KIT_MODELS)
 
 
 # Garbled and missing cards
@@ -130,6 +155,20 @@ def test_garbled_sheet_resistance(corner, message):
 def test_garbled_rsil(folder, message):
     with pytest.raises(ModelCardError, match=message):
         modelcard.rsil_card("typ", CASES / folder)
+
+
+def test_garbled_rppd():
+    assert modelcard.sheet_resistance("wcs", CASES / "garbled", "rppd") == 286.0
+    with pytest.raises(ModelCardError, match="sets no rsh_rppd"):
+        modelcard.sheet_resistance("typ", CASES / "garbled", "rppd")
+    with pytest.raises(ModelCardError, match="rsh = rsh_rsil, not rsh_rppd"):
+        modelcard.resistor_card("rppd", "typ", CASES / "rppd_sheet")
+
+
+def test_schematic_rppd_needs_rppd():
+    schematic = HERE.parent / "cells" / "elvane_bias" / "elvane_bias.cdl"
+    with pytest.raises(ModelCardError, match="XMPF is sg13_lv_pmos, not rppd"):
+        modelcard.schematic_rppd_ohm(schematic, "elvane_bias", ("XRR1", "XMPF"))
 
 
 def test_secprot_hand_needs_its_devices(tmp_path):

@@ -137,6 +137,29 @@ def test_missing_files(tmp_path):
         spice.run(CASES / "good.sp", CASES / "absent.cdl", TYPICAL, tmp_path / "run")
 
 
+def test_two_netlists(tmp_path):
+    values = spice.run(CASES / "two_cells.sp", [LOAD, CASES / "other.cdl"], TYPICAL, tmp_path / "run")
+    assert values["both_ua"] == pytest.approx(1200 + 600)
+
+
+def test_cell_missing_from_the_netlists(tmp_path):
+    with pytest.raises(spice.SpiceError, match="other"):
+        spice.run(CASES / "two_cells.sp", LOAD, TYPICAL, tmp_path / "run")
+
+
+def test_netlists_that_clash(tmp_path):
+    copy = tmp_path / "copy.cdl"
+    copy.write_text(LOAD.read_text())
+    with pytest.raises(spice.SpiceError, match="load is defined in both"):
+        spice.run(CASES / "good.sp", [LOAD, copy], TYPICAL, tmp_path / "run")
+    with pytest.raises(spice.SpiceError, match="given twice"):
+        spice.run(CASES / "good.sp", [LOAD, LOAD], TYPICAL, tmp_path / "run")
+    with pytest.raises(spice.SpiceError, match="no netlist given"):
+        spice.run(CASES / "good.sp", [], TYPICAL, tmp_path / "run")
+    with pytest.raises(spice.SpiceError, match="no netlist at"):
+        spice.run(CASES / "two_cells.sp", [LOAD, CASES / "absent.cdl"], TYPICAL, tmp_path / "run")
+
+
 def test_ngspice_missing(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(spice.SpiceError, match="not on the PATH"):

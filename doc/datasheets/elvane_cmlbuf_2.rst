@@ -1,0 +1,62 @@
+elvane_cmlbuf_2
+===============
+
+.. This page is written by elvane/datasheet.py from views/tables/elvane_cmlbuf_2.csv, views/lef/elvane_cmlbuf_2.lef and cells/elvane_cmlbuf_2/elvane_cmlbuf_2.cdl. Do not edit it.
+
+CML buffer with a 200 uA tail. An sg13_lv_nmos pair of 8 um devices steers the tail current between two 1.5 kohm rppd loads, so Y follows A with a 300 mV single-ended swing below VDD. The tail takes its gate from the VBN track, which elvane_bias at the start of the row drives. It is a row cell on CoreSite with the kit's rails and the VBN track on Metal3 across its whole width.
+
+.. image:: ../../build/pictures/elvane_cmlbuf_2.png
+   :width: 100%
+
+Pins
+----
+
+===  =========  ======  ======
+Pin  Direction  Use     Layer
+===  =========  ======  ======
+VSS  INOUT      GROUND  Metal1
+VDD  INOUT      POWER   Metal1
+VBN  INPUT      SIGNAL  Metal3
+A_N  INPUT      SIGNAL  Metal2
+A    INPUT      SIGNAL  Metal2
+Y    OUTPUT     SIGNAL  Metal2
+Y_N  OUTPUT     SIGNAL  Metal2
+===  =========  ======  ======
+
+Devices
+-------
+
+======  ============  ================  ==================
+Device  Model         Nodes             Size
+======  ============  ================  ==================
+XRL1    rppd          VDD Y VDD         w=1u l=5.565u b=0
+XRL2    rppd          VDD Y_N VDD       w=1u l=5.565u b=0
+XM1     sg13_lv_nmos  Y_N A TAIL VSS    w=8u l=0.13u ng=10
+XM2     sg13_lv_nmos  Y A_N TAIL VSS    w=8u l=0.13u ng=10
+XMT     sg13_lv_nmos  TAIL VBN VSS VSS  w=8u l=0.5u ng=10
+======  ============  ================  ==================
+
+The cell is 20.64 um by 3.78 um (78.0 um2).
+
+Measured
+--------
+
+Measured by the bench benches/cmlbuf_2.sp on the netlist that ``signoff extract`` writes, through ``make views``. Each row is one run at the corner's process and supply with the temperature shown.
+
+===============  =========  ========  =============  =========  =============  ==========  =================
+Corner           Resistors  Temp (C)  Swing (mV)     Tail (uA)  Tail node (V)  Delay (ps)  Toggle rate (GHz)
+===============  =========  ========  =============  =========  =============  ==========  =================
+typ_1p20V_27C    typ        -40       319            215.3      0.3924         37.27       3.475
+typ_1p20V_27C    typ        27        311.4          211.1      0.4264         37.98       3.382
+typ_1p20V_27C    typ        125       293.2          204.4      0.4767         39.76       3.204
+typ_1p20V_27C    bcs        -40       315.9          236.1      0.3863         34.33       3.769
+typ_1p20V_27C    bcs        27        306.9          231.2      0.4204         34.97       3.668
+typ_1p20V_27C    bcs        125       285.8          223.5      0.4706         36.54       3.475
+slow_1p08V_125C  wcs        -40       310.7          190.9      0.2503         39.86       3.292
+slow_1p08V_125C  wcs        27        305.5          187.8      0.2807         40.77       3.204
+slow_1p08V_125C  wcs        125       291.6          182.1      0.329          42.94       3.035
+slow_1p08V_125C  bcs        -40       306.9          228.8      0.2395         34.12       3.872
+slow_1p08V_125C  bcs        27        298.1          223.5      0.2707         34.91       3.769
+slow_1p08V_125C  bcs        125       275            213.4      0.3211         36.7        3.57
+Specification                         270 to 330 mV
+===============  =========  ========  =============  =========  =============  ==========  =================

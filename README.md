@@ -2,7 +2,7 @@
 
 Elvane is a Python generator of current-mode logic (CML) and ESD protection cells for the IHP SG13G2 process, and of the receiver lane that sits between a pair of sg13g2_io pads and the first CML stage. Every cell is generated from a CDL schematic written as source, signed off with the `signoff` command, characterised on its extracted netlist with our own ngspice runs, and shipped with LEF and Verilog views, a measured table and a one-page datasheet.
 
-The library is being built in the order of the architecture. Today it contains the secondary-protection block `elvane_secprot`. Everything the architecture names and that is not built yet stands in `signoff/pending`, which CI prints on every run.
+The library is being built in the order of the architecture. Today it contains the secondary-protection block `elvane_secprot` and the first two row cells, the bias cell `elvane_bias` and the CML buffer `elvane_cmlbuf_2`. Row cells are drawn on the kit's CoreSite with its rails and well plan, and carry the VBN bias track on Metal3, which joins a CML row by abutment (see `doc/slice.rst`). Everything the architecture names and that is not built yet stands in `signoff/pending`, which CI prints on every run.
 
 ## Getting started
 
@@ -54,10 +54,10 @@ The secondary protection's diodes are simulated with the kit's diode models, whi
 
 | Folder | Contents |
 |---|---|
-| elvane/ | the generator: kit access, slice constants, cell recipes, LEF script, ngspice runner, model-card readers |
+| elvane/ | the generator: kit access, slice constants, the row frame, cell recipes, LEF script, ngspice runner, model-card readers, characteriser and datasheets |
 | cells/NAME/ | each cell's CDL schematic and Verilog model |
 | benches/ | ngspice benches that signoff runs on the extracted netlists |
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |
 | views/lef/, views/tables/ | committed LEF abstracts and measured tables, compared by signoff with the rebuilt ones |
-| tests/ | pytest tests, with inputs we wrote in tests/cases/ and files from elsewhere in tests/fixtures/ |
+| tests/ | pytest tests, with inputs we wrote in tests/cases/, files from elsewhere in tests/fixtures/ and the planted faults in tests/faults/ |
 | doc/ | the slice, the cells, the generated datasheets, the design review and the changes to the plan |
