@@ -196,3 +196,79 @@ cost the 240 uA ceiling at res_bcs.
 What the bench judges
 ---------------------
 
+The bench ``benches/bias.sp`` holds elvane_bias with an ideal 0.60 V VREF, a unit tail
+(an 8 um by 0.5 um sg13_lv_nmos of ten fingers on VBN) under an 8 um data device and an
+8 um clock device with their gates at VDD and a load like the buffer's, and two
+elvane_cmlbuf_2 on VBN as a load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - How it is measured
+     - Specification
+   * - itail_ua
+     - DC current of the unit tail
+     - 160 to 240 uA at -40, 27 and 125 C
+   * - start_us
+     - VDD ramped from 0 over 1 us, the last instant at which the unit tail current lies
+       outside 10% of its value at 4 us. A tail that settles at another current than
+       the operating point's prints no value.
+     - at most 2 us at -40 and 125 C
+   * - vbn_v
+     - DC, VBN
+     -
+   * - overshoot_pct
+     - VREF stepped from 0.60 to 0.65 V in 1 ns, the peak of the unit tail current above
+       its settled value, as a share of the current step
+     -
+
+The overshoot stands in for the loop's phase margin. A single-pole loop has none, and a
+margin of 60 degrees gives about 9%.
+
+.. list-table:: Measured table (``make views``, extracted netlists), range over -40, 27 and 125 C
+   :header-rows: 1
+
+   * - Corner
+     - Tail (uA)
+     - Start-up (us)
+     - VBN (V)
+     - Step overshoot (%)
+   * - typical, res_typ
+     - 199 to 210
+     - 0.89 to 0.91
+     - 0.582 to 0.590
+     - 0 to 2.7
+   * - typical, res_bcs
+     - 218 to 230
+     - 0.89 to 0.91
+     - 0.600 to 0.603
+     - 0 to 0.3
+   * - slow, res_wcs
+     - 174 to 184
+     - 0.88 to 0.96
+     - 0.632 to 0.641
+     - 0 to 1.7
+   * - slow, res_bcs
+     - 201 to 219
+     - 0.88 to 0.91
+     - 0.665 to 0.667
+     - 0 to 0.5
+
+The tail comes up during the ramp. At the typical corner and 27 C it overshoots to about
+twice its final value near 0.87 us while VBN rises to 0.86 V, and at every corner it
+settles within 10% by 0.96 us at the latest. The
+step response settles within about 100 ns with at most 2.7% overshoot, with two buffers
+on VBN. More cells on the track add capacitance to VBN, which is already the dominant
+pole.
+
+The tests compare the bench with the design equation and with stand-ins
+(``tests/test_bias_bench.py``). The tail current agrees within 3% with (VREF/2)/R_X
+from the kit's rppd model card, and the current step with the same equation at 0.65 V.
+A stand-in bias checks each edge of the 10% band, the settling limit, a tail stuck at
+zero and a tail that settles away from its operating point.
+
+The cell is 195 sites wide (93.6 um by 3.78 um). The NMOS row sets the width, and the
+compensation capacitor alone takes 22 um. All seven rppd lie over the NWell with their
+body on VDD. The internal routing uses Metal3 on six tracks clear of the VBN track, so
+the router loses Metal3 over most of the cell.

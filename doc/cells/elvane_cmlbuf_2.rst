@@ -58,3 +58,90 @@ Note that signoff's lvs does not compare resistor bodies, so the loads' body ter
 What the bench judges
 ---------------------
 
+The bench ``benches/cmlbuf_2.sp`` feeds a driver, the cell under test and a load (three
+elvane_cmlbuf_2) from one elvane_bias with an ideal 0.60 V VREF. An ideal source swings
+the driver's input between VDD - 0.3 V and VDD, so the cell under test sees the settled
+swing of a real buffer. signoff runs it on the extracted netlists for the swing row, and
+``make views`` runs it again for the measured table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - How it is measured
+     - Specification
+   * - swing_mv
+     - DC, the output in both input states, the smaller swing of Y and Y_N
+     - 270 to 330 mV at -40, 27 and 125 C
+   * - itail_ua
+     - DC current of the cell's own VSS, the larger of the two input states
+     -
+   * - vtail_v
+     - DC, the TAIL node with both inputs at the driver's crossing
+     -
+   * - delay_ps
+     - input to output differential crossing, the slower of the rising and falling edge
+     -
+   * - fmax_ghz
+     - the highest frequency of a square wave at the driver's input at which the cell's
+       differential output, over the second period, still reaches 90% of its DC swing,
+       found by bisection on a log scale between 1 and 32 GHz in 7 steps
+     -
+
+.. list-table:: Measured table (``make views``, extracted netlists), range over -40, 27 and 125 C
+   :header-rows: 1
+
+   * - Corner
+     - Swing (mV)
+     - Tail (uA)
+     - Tail node (V)
+     - Delay (ps)
+     - Toggle rate (GHz)
+   * - typical, res_typ
+     - 293 to 319
+     - 204 to 215
+     - 0.39 to 0.48
+     - 37 to 40
+     - 3.2 to 3.5
+   * - typical, res_bcs
+     - 286 to 316
+     - 223 to 236
+     - 0.39 to 0.47
+     - 34 to 37
+     - 3.5 to 3.8
+   * - slow, res_wcs
+     - 292 to 311
+     - 182 to 191
+     - 0.25 to 0.33
+     - 40 to 43
+     - 3.0 to 3.3
+   * - slow, res_bcs
+     - 275 to 307
+     - 213 to 229
+     - 0.24 to 0.32
+     - 34 to 37
+     - 3.6 to 3.9
+
+The res_bcs rows are the architecture's extra resistor corner, outside the two CI corners
+that signoff judges. The lowest swing is 275 mV at the slow corner, res_bcs and 125 C,
+5 mV above the floor. The toggle rate is that of a chain, because the driver is the same
+cell and its own edges slow down with the frequency as well.
+
+The tests compare the bench with design equations and second simulations on the
+schematics (``tests/test_cmlbuf_bench.py``). The swing agrees within 1.7% with the
+measured tail current times the load from the kit's rppd model card. The delay agrees
+with crossings found in Python from the same waveform and with a second run that drives
+the cell with the driver's recorded edge. The toggle rate agrees with a sweep on a fixed
+frequency grid. A first-order stand-in cell with known swing, delay and bandwidth checks
+that the bench picks the smaller swing and the larger delay in both orders, and that the
+search reports a bound it did not bracket by another name. The real cell's rising and
+falling delays agree within 0.1 ps, so only the stand-in can show a swapped edge.
+
+Fault
+-----
+
+``tests/faults/tail_contact_removed.patch`` deletes the Metal1 straps that join the tail's
+source contacts to VSS. signoff plants it and catches it in lvs (the tail's source is an
+unmatched net) and in the swing row. The swing row's runs read a DC swing of 0 mV, but
+signoff voids them before it judges that figure, because the delay measure then finds no
+edge. The row fails either way.
