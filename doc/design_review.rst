@@ -92,8 +92,10 @@ First review
        own drain voltage, and the bias current row allows 160 to 240 uA for the
        reference resistor's corner. The source followers added here for two-level cells
        are withdrawn by R2-1.
-     - Swing rows at ss -40 C, and each CML bench prints its tail node voltage. Steps 2
-       and 3, pending.
+     - cmlbuf_2.swing_mv in signoff's run at both CI corners and -40, 27 and 125 C
+       (lowest 291.6 mV, at ss 125 C), and cmlbuf_2.vtail_v in the buffer's measured
+       table (0.25 V at ss -40 C). bias.itail_ua 174 to 210 uA in the bias table.
+       The latch's swing row and tail node come with step 3, pending.
    * - DR7
      - medium
      - The slice drew NWell from the middle line and stopped it at the side edges. Kit
@@ -104,8 +106,9 @@ First review
      - NWell runs from y = 1.75 um with the kit's 0.24 um overhang, N+ Activ and
        EXTBlock keep out of the side edges, and abutment is judged against
        sg13g2_inv_1 and sg13g2_dlhq_1 as well.
-     - signoff abutment of the row cells with the named kit cells. The slice constants
-       come with step 1, the first row cells with step 2, pending.
+     - signoff's abutment check of elvane_bias and elvane_cmlbuf_2 with its default
+       kit cells and sg13g2_inv_1 and sg13g2_dlhq_1 (``library.abuts``), in every pair
+       and flip, which passes. Done in step 2.
    * - DR8
      - medium
      - The measured tables were to come from benches that only ``signoff run``
@@ -115,8 +118,8 @@ First review
      - The tables come from the project's own characteriser in ``make views``, on the
        netlist that ``signoff extract`` writes. signoff's specification rows measure
        the same figures again with their own benches.
-     - signoff's check of committed views against rebuilt ones, for the tables. Step 2,
-       pending.
+     - signoff's check of committed views against rebuilt ones, for the tables of
+       elvane_secprot, elvane_bias and elvane_cmlbuf_2, which passes. Done in step 2.
 
 Two watch items came without a failing case. A lane bench that carried the clamp's
 extracted fingers would take 5 to 15 minutes a corner, so the lane bench leaves the
@@ -163,8 +166,10 @@ every figure here names the deck that produced it. The logs of these runs are no
        stacked tails. Tails stay at L = 0.5 um and W = 8 um, and pairs at 4 um.
        The latch bench runs at ss -40 C before elvane_bias is frozen.
      - r2_1_latch_headroom.cir, r2_1_fix_corners_ss.cir and r2_1_fix_corners_tt.cir
-       (results below). Later cmlbuf_2 and cmllat_2 swing rows at ss -40 C, the tail
-       node that each CML bench prints, and bias.itail_ua. Steps 2 and 3, pending.
+       (results below). elvane_bias has the stacked replica, and the buffer's swing row
+       and bias.itail_ua hold at both CI corners and three temperatures (step 2). The
+       decision runs put a two-level stack on this bias at 262 to 314 mV with 8 um pairs.
+       The latch's own swing row and tail node at ss -40 C come with step 3, pending.
    * - R2-2
      - high
      - The HBM bench puts 100 pF of rail capacitance beside the clamp, and the lane
@@ -316,8 +321,13 @@ pending list until the cell's bench runs it.
        bias regulates swing instead of current, through a replica half-circuit with its
        own load. The choice is made in step 2, before elvane_bias is frozen, on the
        latch, XOR and mux benches.
-     - Swing rows of cmlxor2_2, cmlmux2_2 and cmland2_2 at both CI corners and three
-       temperatures. Steps 2 and 7, pending.
+     - The choice was made in step 2 (``tests/cases/bias_decision/decide.py``, the page of
+       elvane_bias). elvane_bias regulates the swing of a replica half-circuit with its
+       own load, which in DC equals a current bias referenced to the loads' rppd, and
+       cannot see steering. Pairs are widened instead. A two-level stack holds 280 to
+       319 mV with 12 um pairs over tt, ss, three resistor corners and three temperatures,
+       and falls to 262 mV with 8 um at ss, res_bcs, 125 C. Swing rows of cmlxor2_2,
+       cmlmux2_2 and cmland2_2 at both CI corners, steps 3 and 7, pending.
    * - P2
      - high
      - A cell driven by another cell gets less than 300 mV. A chain of four buffers with
@@ -326,7 +336,9 @@ pending list until the cell's bench runs it.
      - Every CML bench drives the cell under test through an elvane_cmlbuf_2, so that
        its input is the settled swing of a real chain, and the sizing rules of R2-1 and
        P1 use those runs.
-     - The CML benches of steps 2, 3 and 7, pending.
+     - benches/cmlbuf_2.sp drives the cell under test through an elvane_cmlbuf_2, and the
+       decision runs drive the buffer and the stack through chains of buffers. The
+       latch, XOR, mux and AND benches of steps 3 and 7, pending.
    * - P3
      - high
      - The rppd spans 1349 to 1669 ohm over res_bcs and res_wcs and -40 to 125 C
@@ -337,8 +349,11 @@ pending list until the cell's bench runs it.
        so that the swing tracks the loads. The buffer and bias benches add res_bcs to the
        resistor corners they run, and the excess tail current at res_bcs is taken out in
        step 2 (longer tails or a replica for single-level cells). No limit moves.
-     - bias.itail_ua and cmlbuf_2.swing_mv, with the added resistor corner. Step 2,
-       pending.
+     - The measured tables of elvane_cmlbuf_2 and elvane_bias run res_bcs beside each
+       CI corner. On the extracted netlists the buffer's tail reaches 236 uA (tt,
+       res_bcs, -40 C) and its swing 275 to 316 mV at res_bcs, and the bias tail 230 uA.
+       The tail follows R_X, as the swing must stay put, so the margin at res_bcs is
+       4 uA. signoff's own rows run only the two CI corners. Done in step 2.
    * - P4
      - medium
      - The 95% rule was checked at an ideal 0.93 V data crossing. A real driver's

@@ -7,14 +7,29 @@ from elvane import build, kit, row, slice
 
 ROOT = Path(__file__).parents[1]
 DBU = 0.001
+ROW_CELLS = ("elvane_cmlbuf_2", "elvane_bias")
+
+
+def draw(tmp_path_factory, cell):
+    path = build.build(cell, tmp_path_factory.mktemp("gds"), ROOT)
+    drawn = db.Layout()
+    drawn.read(str(path))
+    return drawn
+
+
+@pytest.fixture(scope="module", params=ROW_CELLS)
+def cell(request, tmp_path_factory):
+    return draw(tmp_path_factory, request.param)
 
 
 @pytest.fixture(scope="module")
 def buffer(tmp_path_factory):
-    path = build.build("elvane_cmlbuf_2", tmp_path_factory.mktemp("gds"), ROOT)
-    drawn = db.Layout()
-    drawn.read(str(path))
-    return drawn
+    return draw(tmp_path_factory, "elvane_cmlbuf_2")
+
+
+@pytest.fixture(scope="module")
+def bias(tmp_path_factory):
+    return draw(tmp_path_factory, "elvane_bias")
 
 
 def region(drawn, name, purpose="drawing"):
@@ -40,48 +55,57 @@ def labels(drawn):
     return found
 
 
-def test_whole_sites(buffer):
-    outline = region(buffer, "prBoundary", "boundary").bbox()
+# frame of every row cell
+
+def test_whole_sites(cell):
+    outline = region(cell, "prBoundary", "boundary").bbox()
     assert (outline.left, outline.bottom) == (0, 0)
     assert outline.height() * DBU == pytest.approx(slice.ROW_HEIGHT)
-    sites = width_of(buffer) / slice.SITE_WIDTH
+    sites = width_of(cell) / slice.SITE_WIDTH
     assert sites == pytest.approx(round(sites))
 
 
-def test_rails(buffer):
-    width = width_of(buffer)
+def test_rails(cell):
+    width = width_of(cell)
     half = slice.RAIL_WIDTH / 2
-    metal = region(buffer, slice.RAIL_LAYER)
-    pins = region(buffer, slice.RAIL_LAYER, "pin")
+    metal = region(cell, slice.RAIL_LAYER)
+    pins = region(cell, slice.RAIL_LAYER, "pin")
     for y in slice.RAILS.values():
         rail = box(0, y - half, width, y + half)
         assert (rail - metal).is_empty()
         assert (rail - pins).is_empty()
 
 
-def test_nwell(buffer):
-    width = width_of(buffer)
+def test_nwell(cell):
+    width = width_of(cell)
     side = slice.NWELL_SIDE_OVERHANG
     well = box(-side, slice.NWELL_BOTTOM, width + side, slice.ROW_HEIGHT + slice.NWELL_TOP_OVERHANG)
-    assert (region(buffer, "NWell") ^ well).is_empty()
+    assert (region(cell, "NWell") ^ well).is_empty()
 
 
-def test_bias_track(buffer):
-    width = width_of(buffer)
+def test_bias_track(cell):
+    width = width_of(cell)
     half = slice.BIAS_WIDTH / 2
     track = box(0, slice.BIAS_CENTRE - half, width, slice.BIAS_CENTRE + half)
-    assert (region(buffer, slice.BIAS_LAYER) ^ track).is_empty()
-    assert (region(buffer, slice.BIAS_LAYER, "pin") ^ track).is_empty()
-    assert labels(buffer)[slice.BIAS_NET][0] == (slice.BIAS_LAYER, "text")
+    # inner Metal3 trunks of the bias cell stay apart from the track
+    assert (region(cell, slice.BIAS_LAYER).interacting(track) ^ track).is_empty()
+    assert (region(cell, slice.BIAS_LAYER, "pin") ^ track).is_empty()
+    assert labels(cell)[slice.BIAS_NET][0] == (slice.BIAS_LAYER, "text")
 
 
-def test_keepouts(buffer):
-    width = width_of(buffer)
-    extblock = region(buffer, "EXTBlock")
+def test_keepouts(cell):
+    width = width_of(cell)
+    extblock = region(cell, "EXTBlock")
     assert not extblock.is_empty()
     assert (extblock - slice.extblock_area(width)).is_empty()
-    nplus = region(buffer, "Activ") - region(buffer, "pSD") - region(buffer, "NWell")
+    nplus = region(cell, "Activ") - region(cell, "pSD") - region(cell, "NWell")
     assert (nplus - slice.nplus_activ_area(width)).is_empty()
+
+
+# the buffer
+
+def test_buffer_has_no_inner_metal3(buffer):
+    assert (region(buffer, slice.BIAS_LAYER) ^ region(buffer, slice.BIAS_LAYER, "pin")).is_empty()
 
 
 def test_pins_on_neighbouring_tracks(buffer):
@@ -98,6 +122,25 @@ def test_tail_label_is_no_pin(buffer):
     assert labels(buffer)["TAIL"][0] == ("Metal1", "text")
     assert region(buffer, "Metal1", "pin").count() == len(slice.RAILS)
 
+
+# the bias cell
+
+def test_vref_on_a_track(bias):
+    layer, x = labels(bias)["VREF"]
+    assert layer == ("Metal2", "text")
+    pitch = slice.TRACK_PITCH["Metal2"]
+    assert x / pitch == pytest.approx(round(x / pitch))
+
+
+def test_probes_are_no_pins(bias):
+    found = labels(bias)
+    for net in ("X", "T", "G1", "S"):
+        assert found[net][0] == ("Metal1", "text")
+    assert region(bias, "Metal1", "pin").count() == len(slice.RAILS)
+    assert region(bias, "Metal2", "pin").count() == 1
+
+
+# the frame on its own
 
 def test_frame_refuses_part_sites():
     with pytest.raises(ValueError, match="whole number of sites"):

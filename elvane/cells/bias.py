@@ -228,21 +228,21 @@ class Wiring:
     def via2(self, net, x, y):
         cut(self.drawing, "Via2", x, y)
 
-    def run(self, net, x, y1, y2):
-        """Metal2 up or down between two vias, with the via end rule at both ends and the least area."""
-        low, high = min(y1, y2) - self.via_half - self.end, max(y1, y2) + self.via_half + self.end
+    def span(self, a, b):
+        """A wire's ends between two vias, with the via end rule at both ends and the least area."""
+        low, high = min(a, b) - self.via_half - self.end, max(a, b) + self.via_half + self.end
         short = LEAST_RUN - (high - low)
         if short > 0:
             low, high = low - short / 2, high + short / 2
-        low, high = math.floor(low / 0.005 + 1e-6) * 0.005, math.ceil(high / 0.005 - 1e-6) * 0.005
+        return math.floor(low / 0.005 + 1e-6) * 0.005, math.ceil(high / 0.005 - 1e-6) * 0.005
+
+    def run(self, net, x, y1, y2):
+        """Metal2 up or down between two vias."""
+        low, high = self.span(y1, y2)
         self.metal(net, "Metal2", x - WIRE / 2, low, x + WIRE / 2, high)
 
     def trunk(self, net, y, x1, x2):
-        left, right = min(x1, x2) - self.via_half - self.end, max(x1, x2) + self.via_half + self.end
-        short = LEAST_RUN - (right - left)
-        if short > 0:
-            left, right = left - short / 2, right + short / 2
-        left, right = math.floor(left / 0.005 + 1e-6) * 0.005, math.ceil(right / 0.005 - 1e-6) * 0.005
+        left, right = self.span(x1, x2)
         self.metal(net, "Metal3", left, y - WIRE / 2, right, y + WIRE / 2)
 
     def net(self, net, track, pins):
