@@ -102,3 +102,10 @@ def test_standin_step_limit(tmp_path):
     values = spice.run(text.replace(step, step.replace("0.65", "0.611")), [STANDIN, BUFFER], TYPICAL, tmp_path / "inside")
     assert 0.016 < values["step_ua"] / values["itail_ua"] < 0.018
     assert values["overshoot_pct"] >= 0
+
+
+def test_standin_overshoot_against_hand(tmp_path):
+    """The stand-in follows VREF at once, so after the 0.60 to 0.65 V step a 10 ns bump of 2% of the
+    current, 30 ns later, stands 0.02 x 0.65 / 0.05 = 26% of the step above the settled current."""
+    values = standin(tmp_path, peak_at="35n", peak_size=0.02)
+    assert values["overshoot_pct"] == pytest.approx(26, rel=0.05)
