@@ -139,6 +139,12 @@ def test_standin_smaller_swing_and_larger_delay(tmp_path, params, smaller, large
     assert values["vtail_v"] == pytest.approx(0.6, abs=1e-4)
 
 
+@pytest.mark.parametrize("low, high", [("190u", "210u"), ("210u", "190u")])
+def test_standin_larger_tail_of_the_two_states(tmp_path, low, high):
+    values = standin(tmp_path, tail_low=low, tail_high=high)
+    assert values["itail_ua"] == pytest.approx(210, abs=0.01)
+
+
 def test_standin_of_the_wrong_sense_gets_no_delay(tmp_path):
     """Two inverting stages put the cell's output edges 300 ps before the input edges that they follow."""
     values = standin(tmp_path, sense=-1)
