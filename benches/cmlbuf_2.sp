@@ -49,6 +49,12 @@ set full = "$&full"
 tran 1p 0.62n 0 1p
 let input = v(d) - v(d_n)
 let output = v(y) - v(y_n)
+* A measure that finds no crossing keeps these values, which give no delay below, so that a dead
+* cell still has its swing judged
+let input_rise = 1
+let input_fall = 1
+let output_rise = 0
+let output_fall = 0
 meas tran input_rise when input=0 rise=1
 meas tran output_rise when output=0 rise=1
 meas tran input_fall when input=0 fall=1

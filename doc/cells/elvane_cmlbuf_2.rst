@@ -141,7 +141,7 @@ Fault
 -----
 
 ``tests/faults/tail_contact_removed.patch`` deletes the Metal1 straps that join the tail's
-source contacts to VSS. signoff plants it and catches it in lvs (the tail's source is an
-unmatched net) and in the swing row. The swing row's runs read a DC swing of 0 mV, but
-signoff voids them before it judges that figure, because the delay measure then finds no
-edge. The row fails either way.
+source contacts to VSS. signoff plants it and catches it in lvs, where the tail's source is
+an unmatched net, and in the swing row, where all six runs read a swing of 0.00 mV. The
+bench's delay measures find no crossing on such a cell, so they are listed in the bench's
+``may_fail``, and the deck then prints no delay while its swing is still judged.
