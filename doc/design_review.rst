@@ -388,3 +388,98 @@ plan again, the 0.61 um side figure equals EXTB.c plus the largest side overhang
 margin, and the tail keeps 95% of the replica current when data and clock cross together
 (the divider's case). It did not check the bias amplifier's start-up and stability, which
 the plan does not yet specify, nor speed, parasitics or the clamp's transient.
+
+Review of the bias cell and pair width
+--------------------------------------
+
+The bias decision of step 2 changed the plan (Changes to the plan, section Bias cell and
+pair width). The change, with the requirements and the two schematics, was given to a
+fresh reviewer, who worked cases through it with ngspice on the kit's models. Its scripts
+are under ``tests/cases/review/bias`` (their README names the script behind each finding),
+and it assumed the kit's own mismatch libraries. The reviewer saw the schematics before
+they gained their finger counts. After the fixes the same scripts were run again on the
+schematics as they now stand, with the replica tail and the buffer as drawn, and those
+figures are given as "now".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 32 18
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - high
+     - The buffer's tail was drawn in ten fingers of 0.8 um and the replica's tail as one
+       finger of 8 um. The kit's model gives the narrow fingers less current, so the
+       buffer tails got 0.69 to 0.85 of the replica current and swung 202 to 235 mV at
+       all 18 corners (b1_tail_fingers.py).
+     - Every tail on VBN, the replica's and the unit tail of the bias bench are drawn
+       alike, as 8 um by 0.5 um in ten fingers, and the schematics give the finger count
+       of every device.
+     - bias.itail_ua and cmlbuf_2.swing_mv in signoff's run, the decision runs, which
+       draw every device in fingers of 0.8 um. Done in step 2.
+   * - B2
+     - high
+     - The reference amplifier drives G1 down to 0.41 V from an input pair whose source
+       sits at 0.22 V, so at ss, res_bcs, 125 C its devices are up to 90 mV into triode and
+       R misses VREF by 14 to 19 mV. Above 0.62 V the error runs away. The VREF that holds
+       both the swing and the tail limits at all 18 corners was 0.600 to 0.605 V
+       (b2_vref_range.py).
+     - Partly fixed. The wider OTA loads of B3 lift the swing, and the window is now
+       0.565 to 0.605 V. R still misses VREF by 12 to 16 mV at ss and 125 C, because the
+       amplifier keeps its plain NMOS pair. A folded or symmetrical stage with a compensated
+       output is the fix, and a symmetrical OTA run at a few uA was tried and made the loop
+       unstable. The upper end of the window is set by the tail reaching 240 uA at tt,
+       res_bcs, -40 C, which no amplifier changes.
+     - Open, on the pending list. Every bench drives VREF from an ideal 0.60 V.
+   * - B3
+     - medium
+     - The OTA's input pair sat in triode at every corner, its loop gain was 10 to 35 dB,
+       X strayed up to 21 mV from T, and the buffer swung 272 mV at ss, res_bcs, 125 C
+       (b3_ota_error.py).
+     - The OTA's PMOS loads and mirrors grow from 2 um by 1 um to 8 um by 1 um, and VBN's
+       capacitor from 4 um by 4 um to 8 um by 4 um to keep that loop stable. Now the input
+       pair keeps 22 to 137 mV of margin, the loop gain is 28 to 39 dB, X stays within
+       2.7 mV of T, and the chain's swing is 293 to 322 mV.
+     - b3_ota_error.py on the schematic, the decision runs and the buffer's swing row.
+   * - B4
+     - high
+     - With the kit's mismatch models the swing spreads by 15 to 29 mV (one sigma), and 17
+       to 56 of 100 samples fall outside 270 to 330 mV. At tt, res_bcs, -40 C, 30 of 100
+       tails exceed 240 uA. The OTA is the largest share (26 mV), then the reference path
+       (8 mV), the replica (3.5 mV) and the buffers (4 mV) (b4_mismatch.py).
+     - Partly fixed. With the wider OTA loads of B3 the spread is 14 to 17 mV, and 3 to 21
+       of 100 samples fall outside 270 to 330 mV. Larger input pairs, rppd units and
+       mirrors, laid out in common centroid, are still to come. The specification has no
+       mismatch row, so signoff does not judge this.
+     - Open, on the pending list. b4_mismatch.py is the test.
+   * - B5
+     - medium
+     - The reference loop (amplifier, MPF, R) had no compensation. Its phase margin was
+       33 to 35 degrees at -40 C, and 14 to 17 degrees with 50 fF of wiring on R
+       (b5_loop_stability.py).
+     - The PMOS capacitor XCG (8 um by 4 um, 32 um2 of gate) from G1 to VDD. Now the
+       reference loop keeps 50 to 75 degrees with 50 fF on R, and the replica loop 48 to
+       73 degrees with one buffer on VBN.
+     - b5_loop_stability.py on the schematic, and overshoot_pct in the bias bench.
+   * - B6
+     - low
+     - The drop across R_T is 300 to 320 mV, not VREF/2, because MNM's drain sits 0.3 V
+       above MND's. Buffer tails run 2 to 4% above the replica, because their tail node
+       sits 70 mV higher. The tail current spans -14.5% to +12.2% around 211 uA, not
+       -10% to +11% around 200 uA (b6_plan_figures.py).
+     - The plan's figures are restated (Changes to the plan, and the cell's page). Now the
+       drop across R_T is 296 to 317 mV. A cascode would need two gate-source voltages of
+       headroom that ss at -40 C does not have, and 2 um long mirrors, tried in the
+       schematic, still left 2 to 4%.
+     - Open, on the pending list. b6_plan_figures.py.
+
+The reviewer found sound: start-up from zero, after supply dips, with VREF late or
+following VDD and from forced states, in 180 runs with 1 and 30 buffers on VBN (at most
+1.05 us after the start of a 1 us ramp); the replica loop's phase margin; a latch tail on
+the same VBN within 0.25% of the replica current; VBN disturbed by at most 4.5 mV when 30
+buffers switch together. It did not check the extracted layout, the VBN track's
+resistance, swing at speed, supply rejection or noise, or the two-level cells of step 7.

@@ -146,20 +146,24 @@ Tails stay at 8 um by 0.5 um. Two-level cells are sized from their own benches i
 elvane_bias holds the drop across a replica load at VREF/2. The cell contains:
 
 - a reference made of four rppd units in series (R_ref), which an NMOS-input amplifier
-  holds at VREF through a PMOS (MPF), so that it carries VREF/R_ref;
+  holds at VREF through a PMOS (MPF), so that it carries VREF/R_ref, with an 8 um by
+  4 um PMOS capacitor on the amplifier's output;
 - a PMOS copy of that current (MPC) and an NMOS mirror that draws it through two more
   units (R_T) from VDD, so that node T sits at VDD - VREF x R_T/R_ref = VDD - VREF/2;
 - a replica half-circuit, that is a load of the cells' own rppd (R_X, equal to R_L)
   over an 8 um data device and an 8 um clock device with their gates at VDD and a tail
   of the tails' own size on VBN;
-- a symmetrical OTA with NMOS inputs that drives VBN until the replica's drain X equals
-  T, and a 4 um by 4 um NMOS capacitor on VBN that makes VBN the loop's dominant pole;
+- a symmetrical OTA with NMOS inputs and 8 um by 1 um PMOS loads that drives VBN until
+  the replica's drain X equals T, and an 8 um by 4 um NMOS capacitor on VBN that makes
+  VBN the loop's dominant pole;
 - a start-up path that pulls VBN up while it is near 0 V and lets go once the tails
   conduct.
 
 Every tail on VBN then copies I_tail = (VREF/2)/R_X. With R_X equal to the loads, the
 fully steered swing I_tail x R_L is VREF/2, whatever the resistor corner, and the tail
-current moves with R_X (about -10% to +11% over res_wcs, res_bcs and temperature). The
+current moves with R_X. With the amplifiers' own errors the tail spans about 180 to
+237 uA over tt and ss, the three resistor corners and -40 to 125 C, and the drop across
+R_T is 296 to 317 mV rather than exactly VREF/2. The
 replica's drain sits at the level of a cell's low output, so its data device works in
 saturation like a cell's, and its tail node follows a two-level cell's.
 
@@ -172,3 +176,8 @@ The second amplifier is a symmetrical OTA because its inputs sit near VDD - 0.3 
 its output (VBN) sits near 0.55 V. A plain NMOS pair with a PMOS mirror then has its
 output below its own source plus a saturation voltage, and the first schematic runs left
 up to 80 mV between X and T at 125 C.
+
+The review of this change (B1 to B6 in the design review) added the finger rule, the
+wider OTA loads, the larger VBN capacitor and the capacitor on the reference amplifier's
+output. Three findings stay open: the reference amplifier's headroom when hot (B2), the
+spread of the swing under mismatch (B4) and the copy mirror's error (B6).
