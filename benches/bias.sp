@@ -57,27 +57,34 @@ else
   end
 end
 
-* Step response to VREF from 0.60 to 0.65 V at 5 ns, from the operating point. The loop settles
-* within about 100 ns at the slow corner and 125 C, and the after value is the mean over the last 30 ns.
+* Step response to VREF from 0.60 to 0.55 V at 5 ns, from the operating point. The step is taken
+* downwards because above about 0.63 V the reference amplifier runs out of headroom when hot. The
+* loop settles within about 100 ns at the slow corner and 125 C, and the after value is the mean over
+* the last 30 ns.
 alter @vdd[pwl] = [ 0 $supply 1 $supply ]
-alter @vref[pwl] = [ 0 0.6 5n 0.6 6n 0.65 ]
+alter @vref[pwl] = [ 0 0.6 5n 0.6 6n 0.55 ]
 tran 0.2n 155n 0 0.2n
 let current = 1e6 * i(vunit)
 meas tran start avg current from=0 to=5n
 meas tran after avg current from=125n to=155n
 meas tran late avg current from=95n to=125n
-meas tran peak max current from=5n to=155n
+meas tran lowest min current from=5n to=155n
+meas tran highest max current from=5n to=155n
 let step_ua = after - start
 print step_ua
 * The design equation makes the step 8% of the current, and a tail that moves by a fifth of that does
-* not follow VREF
-if step_ua lt 0.016 * start
+* not follow VREF. The overshoot is taken past the settled value in the step's own direction.
+if abs(step_ua) lt 0.016 * start
   echo "No overshoot_pct: the tail moved by $&step_ua uA after the VREF step, too little to judge"
 else
-  if abs(after - late) gt 0.02 * step_ua
+  if abs(after - late) gt 0.02 * abs(step_ua)
     echo "No overshoot_pct: the tail current has not settled 120 ns after the VREF step"
   else
-    let overshoot_pct = 100 * (peak - after) / step_ua
+    if step_ua lt 0
+      let overshoot_pct = 100 * (after - lowest) / abs(step_ua)
+    else
+      let overshoot_pct = 100 * (highest - after) / abs(step_ua)
+    end
     print overshoot_pct
   end
 end

@@ -93,8 +93,8 @@ First review
        reference resistor's corner. The source followers added here for two-level cells
        are withdrawn by R2-1.
      - cmlbuf_2.swing_mv in signoff's run at both CI corners and -40, 27 and 125 C
-       (lowest 291.6 mV, at ss 125 C), and cmlbuf_2.vtail_v in the buffer's measured
-       table (0.25 V at ss -40 C). bias.itail_ua 174 to 210 uA in the bias table.
+       (lowest 299.1 mV, at tt 125 C), and cmlbuf_2.vtail_v in the buffer's measured
+       table (0.25 V at ss -40 C). bias.itail_ua 179 to 210 uA in signoff's run.
        The latch's swing row and tail node come with step 3, pending.
    * - DR7
      - medium
@@ -350,10 +350,10 @@ pending list until the cell's bench runs it.
        resistor corners they run, and the excess tail current at res_bcs is taken out in
        step 2 (longer tails or a replica for single-level cells). No limit moves.
      - The measured tables of elvane_cmlbuf_2 and elvane_bias run res_bcs beside each
-       CI corner. On the extracted netlists the buffer's tail reaches 236 uA (tt,
-       res_bcs, -40 C) and its swing 275 to 316 mV at res_bcs, and the bias tail 230 uA.
+       CI corner. On the extracted netlists the buffer's tail reaches 237 uA (tt,
+       res_bcs, -40 C) and its swing 294 to 317 mV at res_bcs, and the bias tail 231 uA.
        The tail follows R_X, as the swing must stay put, so the margin at res_bcs is
-       4 uA. signoff's own rows run only the two CI corners. Done in step 2.
+       3 uA. signoff's own rows run only the two CI corners. Done in step 2.
    * - P4
      - medium
      - The 95% rule was checked at an ideal 0.93 V data crossing. A real driver's

@@ -34,8 +34,8 @@ def test_tail_against_design_equation(typical):
 
 
 def test_step_against_design_equation(typical):
-    """The 50 mV step moves the tail by (0.05 / 2) / R_X, 16.7 uA."""
-    hand = modelcard.bias_tail_ua(BIAS, vref=0.05)
+    """The 50 mV step down moves the tail by (0.05 / 2) / R_X, 16.7 uA, downwards."""
+    hand = -modelcard.bias_tail_ua(BIAS, vref=0.05)
     assert typical["step_ua"] == pytest.approx(hand, rel=0.15)
 
 
@@ -92,20 +92,23 @@ def test_standin_just_inside_the_operating_point(tmp_path):
 
 def test_standin_step_limit(tmp_path):
     """The stand-in's unit tail moves by 0.93 times the share that VREF moves, so a 9.5 mV step moves it
-    by 1.47%, below the 1.6% that the bench takes as a step, and an 11 mV step by 1.7%."""
+    by 1.47%, below the 1.6% that the bench takes as a step, and an 11 mV step by 1.7%. Both senses."""
     text = BENCH.read_text()
-    step = "alter @vref[pwl] = [ 0 0.6 5n 0.6 6n 0.65 ]"
+    step = "alter @vref[pwl] = [ 0 0.6 5n 0.6 6n 0.55 ]"
     assert text.count(step) == 1
-    values = spice.run(text.replace(step, step.replace("0.65", "0.6095")), [STANDIN, BUFFER], TYPICAL, tmp_path / "past")
-    assert "overshoot_pct" not in values and values["step_ua"] > 0
-    assert "too little to judge" in (tmp_path / "past" / "run.log").read_text()
-    values = spice.run(text.replace(step, step.replace("0.65", "0.611")), [STANDIN, BUFFER], TYPICAL, tmp_path / "inside")
-    assert 0.016 < values["step_ua"] / values["itail_ua"] < 0.018
-    assert values["overshoot_pct"] >= 0
+    for past, inside, name in (("0.5905", "0.589", "down"), ("0.6095", "0.611", "up")):
+        values = spice.run(text.replace(step, step.replace("0.55", past)), [STANDIN, BUFFER], TYPICAL, tmp_path / f"past_{name}")
+        assert "overshoot_pct" not in values and values["step_ua"] != 0
+        assert "too little to judge" in (tmp_path / f"past_{name}" / "run.log").read_text()
+        values = spice.run(text.replace(step, step.replace("0.55", inside)), [STANDIN, BUFFER], TYPICAL, tmp_path / f"inside_{name}")
+        assert 0.016 < abs(values["step_ua"]) / values["itail_ua"] < 0.018
+        assert values["overshoot_pct"] >= 0
 
 
-def test_standin_overshoot_against_hand(tmp_path):
-    """The stand-in follows VREF at once, so after the 0.60 to 0.65 V step a 10 ns bump of 2% of the
-    current, 30 ns later, stands 0.02 x 0.65 / 0.05 = 26% of the step above the settled current."""
-    values = standin(tmp_path, peak_at="35n", peak_size=0.02)
-    assert values["overshoot_pct"] == pytest.approx(26, rel=0.05)
+@pytest.mark.parametrize("size, overshoot", [(-0.02, 22), (0.02, 0)])
+def test_standin_overshoot_against_hand(tmp_path, size, overshoot):
+    """The stand-in follows VREF at once, so after the 0.60 to 0.55 V step a 10 ns dip of 2% of the
+    current, 30 ns later, stands 0.02 x 0.55 / 0.05 = 22% of the step below the settled current. A bump
+    the other way is no overshoot of a step down."""
+    values = standin(tmp_path, peak_at="35n", peak_size=size)
+    assert values["overshoot_pct"] == pytest.approx(overshoot, abs=1)

@@ -13,6 +13,8 @@ XMA2 G1 VREF A1S VSS sg13_lv_nmos w=4u l=0.5u ng=5
 XMA3 G1D G1D VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
 XMA4 G1 G1D VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
 XMA5 A1S VBN VSS VSS sg13_lv_nmos w=1u l=0.5u ng=2
+* G1 compensation, which keeps the reference loop stable with the wiring on R
+XCG VDD G1 VDD VDD sg13_lv_pmos w=8u l=4u ng=8
 * copy of the reference current across two units, so T = VDD - VREF / 2
 XMPC D G1 VDD VDD sg13_lv_pmos w=12u l=0.3u ng=12
 XMND D D VSS VSS sg13_lv_nmos w=4u l=1u ng=5
@@ -27,15 +29,15 @@ XMT N2 VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=10
 * symmetrical OTA holding X at T, output VBN
 XMB1 P1 X A2S VSS sg13_lv_nmos w=2u l=0.5u ng=4
 XMB2 P2 T A2S VSS sg13_lv_nmos w=2u l=0.5u ng=4
-XMB3 P1 P1 VDD VDD sg13_lv_pmos w=2u l=1u ng=2
-XMB4 P2 P2 VDD VDD sg13_lv_pmos w=2u l=1u ng=2
-XMB6 Q P2 VDD VDD sg13_lv_pmos w=2u l=1u ng=2
-XMB7 VBN P1 VDD VDD sg13_lv_pmos w=2u l=1u ng=2
+XMB3 P1 P1 VDD VDD sg13_lv_pmos w=8u l=1u ng=8
+XMB4 P2 P2 VDD VDD sg13_lv_pmos w=8u l=1u ng=8
+XMB6 Q P2 VDD VDD sg13_lv_pmos w=8u l=1u ng=8
+XMB7 VBN P1 VDD VDD sg13_lv_pmos w=8u l=1u ng=8
 XMB8 Q Q VSS VSS sg13_lv_nmos w=1u l=1u ng=2
 XMB9 VBN Q VSS VSS sg13_lv_nmos w=1u l=1u ng=2
 XMB5 A2S VBN VSS VSS sg13_lv_nmos w=1u l=0.5u ng=2
 * VBN compensation, the loop's dominant pole
-XCV VSS VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=5
+XCV VSS VBN VSS VSS sg13_lv_nmos w=8u l=4u ng=10
 * start-up: S is held high until VBN comes up, and pulls VBN out of the zero-current state
 XMS1 VDD S VBN VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 XMS2 S VBN VSS VSS sg13_lv_nmos w=1u l=0.5u ng=2

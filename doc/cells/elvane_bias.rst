@@ -33,7 +33,8 @@ parts (``cells/elvane_bias/elvane_bias.cdl``):
    * - reference
      - Four rppd units in series (R_ref, XRR1 to XRR4) to VSS. The amplifier XMA1 to
        XMA5 holds their top at VREF through the PMOS XMPF, so they carry VREF/R_ref,
-       about 100 uA.
+       about 100 uA. The PMOS capacitor XCG (8 um by 4 um) on the amplifier's output G1
+       keeps this loop stable with the wiring capacitance on R.
    * - level
      - XMPC copies that current, and the mirror XMND, XMNM draws it from VDD through two
        more units (R_T). Node T therefore sits at VDD - VREF x R_T/R_ref = VDD - VREF/2.
@@ -42,7 +43,7 @@ parts (``cells/elvane_bias/elvane_bias.cdl``):
        device and an 8 um clock device with their gates at VDD, over a tail of the
        tails' own size (8 um by 0.5 um) on VBN. Its drain is node X.
    * - amplifier
-     - A symmetrical OTA (XMB1 to XMB9) drives VBN until X equals T. The 4 um by 4 um
+     - A symmetrical OTA (XMB1 to XMB9) drives VBN until X equals T. The 8 um by 4 um
        NMOS capacitor XCV on VBN makes VBN the loop's dominant pole.
    * - start-up
      - The weak PMOS XMS3 holds node S high while VBN is low, so XMS1 pulls VBN up. Once
@@ -52,7 +53,8 @@ The replica drops VREF/2 across R_X, so it carries (VREF/2)/R_X. Every tail on V
 copies that current, and a cell whose pair steers all of it swings I_tail x R_L =
 VREF/2 = 300 mV, because R_L equals R_X in type and size. The ratio R_T/R_ref is fixed by
 the unit count, so the absolute value of the w = 0.5 um units does not matter. The tail
-current itself follows R_X, and moves by about -10% at res_wcs and +11% at res_bcs.
+current itself follows R_X, and with the amplifiers' own errors it spans about 180 to
+237 uA over tt and ss, the three resistor corners and -40 to 125 C.
 
 The replica's drain sits at the level of a conducting output, so its data device is in
 saturation as in a real cell, and its tail node follows the tail node of a latch with D
@@ -62,8 +64,9 @@ tails above that voltage run hot.
 The second amplifier is a symmetrical OTA because its inputs sit near VDD - 0.3 V while
 VBN sits near 0.55 V. In a plain NMOS pair with a PMOS mirror the output would then sit
 below the input pair's source plus a saturation voltage, and in the first schematic runs
-X and T differed by up to 80 mV at 125 C. The mirrors of the OTA are 1 um long for the
-same reason.
+X and T differed by up to 80 mV at 125 C. The OTA's PMOS loads and mirrors are 8 um by
+1 um, so that their gate voltage is low enough to leave the input pair in saturation when
+it is hot (B3 in the design review).
 
 The bias decision
 -----------------
@@ -91,107 +94,101 @@ same gate voltage.
      - Stack tail (uA)
    * - 4 um
      - tt, typ
-     - 236 to 296
-     - 242 to 291
-     - 199 to 210
-     - 193 to 203
+     - 243 to 297
+     - 249 to 292
+     - 203 to 210
+     - 196 to 203
    * - 4 um
      - ss, wcs
-     - 237 to 291
-     - 230 to 275
-     - 174 to 185
-     - 160 to 172
+     - 247 to 292
+     - 238 to 275
+     - 179 to 185
+     - 164 to 172
    * - 4 um
      - ss, bcs
-     - 202 to 275
-     - 195 to 255
-     - 201 to 219
-     - 181 to 197
+     - 222 to 278
+     - 212 to 257
+     - 213 to 221
+     - 188 to 198
    * - 8 um
      - tt, typ
-     - 293 to 319
-     - 289 to 311
-     - 204 to 215
-     - 200 to 210
+     - 299 to 320
+     - 295 to 312
+     - 208 to 216
+     - 203 to 210
    * - 8 um
      - tt, wcs
-     - 299 to 322
-     - 295 to 314
-     - 188 to 198
-     - 184 to 193
+     - 304 to 322
+     - 299 to 314
+     - 191 to 198
+     - 186 to 193
    * - 8 um
      - tt, bcs
-     - 284 to 316
-     - 282 to 308
-     - 223 to 236
-     - 218 to 230
+     - 293 to 317
+     - 290 to 310
+     - 229 to 237
+     - 223 to 231
    * - 8 um
      - ss, typ
-     - 284 to 309
-     - 274 to 298
-     - 197 to 208
-     - 188 to 200
+     - 300 to 310
+     - 288 to 299
+     - 206 to 209
+     - 195 to 201
    * - 8 um
      - ss, wcs
-     - 291 to 311
-     - 281 to 300
-     - 182 to 191
-     - 175 to 184
+     - 302 to 312
+     - 291 to 301
+     - 188 to 191
+     - 180 to 185
    * - 8 um
      - ss, bcs
-     - 272 to 307
-     - 262 to 294
-     - 213 to 229
-     - 202 to 219
+     - 298 to 309
+     - 283 to 297
+     - 228 to 231
+     - 214 to 221
    * - 12 um
      - tt, bcs
-     - 300 to 321
-     - 295 to 314
-     - 226 to 239
-     - 221 to 234
-   * - 12 um
-     - ss, bcs
-     - 290 to 313
-     - 280 to 303
-     - 217 to 232
-     - 209 to 225
+     - 308 to 323
+     - 303 to 316
+     - 231 to 240
+     - 227 to 235
    * - 16 um
      - tt, wcs
-     - 314 to 328
-     - 309 to 322
-     - 191 to 201
-     - 188 to 198
+     - 319 to 329
+     - 314 to 323
+     - 194 to 202
+     - 191 to 198
    * - 16 um
      - tt, bcs
-     - 306 to 324
-     - 301 to 318
-     - 227 to 240
-     - 223 to 236
+     - 314 to 325
+     - 309 to 319
+     - 233 to 241
+     - 229 to 237
 
 The lowest swing is always at 125 C and the highest at -40 C. With the 4 um pairs of the
 plan a shared bias does not hold. The hot pairs no longer steer the whole tail current
 with a 300 mV input, the loss grows along a chain (P2 of the design review), and the
-buffer falls to 202 mV and the stack to 195 mV at ss, res_bcs, 125 C.
+buffer falls to 222 mV and the stack to 212 mV at ss, res_bcs, 125 C.
 
 elvane_bias therefore regulates swing through a replica half-circuit with its own load,
 the plan's second scheme. In DC this gives the same tail current as a current bias whose
 R_ref is of the loads' type, and neither can see the current that the off side of a pair
 still carries. Steering is set by pair width in each cell, so the pairs are widened as
-well. With 8 um pairs the buffer holds 272 to 322 mV and its tail 182 to 236 uA over all
-18 runs, and at the two CI corners (tt with res_typ, ss with res_wcs) 291 to 319 mV.
-The margin is thin at ss, res_bcs, 125 C (272 mV) and for the tail at tt, res_bcs,
--40 C (236 uA).
-
-A two-level stack with 8 um pairs falls to 262 mV at ss, res_bcs, 125 C, and holds 281 to
-311 mV at the two CI corners. With 12 um pairs it holds 280 to 319 mV over all runs, and
-with 16 um the buffer's tail reaches 240 uA at tt, res_bcs, -40 C. The latch and the
-other two-level cells are therefore sized on their own benches in steps 3 and 7, from
-about 12 um, and P1 of the design review stays open until then.
+well. With 8 um pairs the buffer holds 293 to 322 mV and the stack 283 to 314 mV over all
+18 runs, and every tail lies within 180 to 237 uA. The margin is thinnest for the tail at
+tt, res_bcs, -40 C (237 uA against 240 uA). With 12 or 16 um pairs the tails reach 240 to
+241 uA there, so 8 um is the width that holds both limits on this bias. The latch and
+the other two-level cells are still sized on their own benches in steps 3 and 7.
 
 A replica of a whole pair, with its off side driven at VDD - VREF/2 and both loads,
 would see the lost current and raise the tail to make up for it. We did not build one.
-The 8 um buffer meets its limits on the half-circuit, and the extra tail current would
+The 8 um cells meet their limits on the half-circuit, and the extra tail current would
 cost the 240 uA ceiling at res_bcs.
+
+These runs use the schematic as it now stands, after the review of the change (B1 to B6
+in the design review). Before that review the second amplifier's input pair sat in
+triode when hot, X drifted up to 21 mV from T, and the 8 um stack fell to 262 mV at ss,
+res_bcs, 125 C.
 
 What the bench judges
 ---------------------
@@ -219,7 +216,7 @@ elvane_cmlbuf_2 on VBN as a load.
      - DC, VBN
      -
    * - overshoot_pct
-     - VREF stepped from 0.60 to 0.65 V in 1 ns, the peak of the unit tail current above
+     - VREF stepped from 0.60 to 0.55 V in 1 ns, the unit tail current's excursion past
        its settled value, as a share of the current step
      -
 
@@ -235,40 +232,52 @@ margin of 60 degrees gives about 9%.
      - VBN (V)
      - Step overshoot (%)
    * - typical, res_typ
-     - 199 to 210
-     - 0.89 to 0.91
-     - 0.582 to 0.590
-     - 0 to 2.7
+     - 203 to 210
+     - 0.82 to 0.93
+     - 0.586 to 0.590
+     - 0.4 to 10.7
    * - typical, res_bcs
-     - 218 to 230
-     - 0.89 to 0.91
-     - 0.600 to 0.603
-     - 0 to 0.3
+     - 223 to 231
+     - 0.83 to 0.93
+     - 0.602 to 0.606
+     - 0.1 to 9.1
    * - slow, res_wcs
-     - 174 to 184
-     - 0.88 to 0.96
-     - 0.632 to 0.641
-     - 0 to 1.7
+     - 179 to 185
+     - 0.95 to 1.05
+     - 0.638 to 0.642
+     - 0 to 8.3
    * - slow, res_bcs
-     - 201 to 219
-     - 0.88 to 0.91
-     - 0.665 to 0.667
-     - 0 to 0.5
+     - 213 to 221
+     - 0.96 to 1.06
+     - 0.668 to 0.682
+     - 0 to 4.8
 
-The tail comes up during the ramp. At the typical corner and 27 C it overshoots to about
-twice its final value near 0.87 us while VBN rises to 0.86 V, and at every corner it
-settles within 10% by 0.96 us at the latest. The
-step response settles within about 100 ns with at most 2.7% overshoot, with two buffers
-on VBN. More cells on the track add capacitance to VBN, which is already the dominant
-pole.
+The tail comes up during the ramp and settles within 10% by 1.06 us at the latest. The
+step response settles within about 100 ns. Its overshoot is largest at -40 C (10.7% at
+the typical corner) with two buffers on VBN. A second-order loop overshoots that much at
+about 58 degrees of phase margin.
+More cells on the track add capacitance to VBN, which is already the dominant pole.
+
+The step is taken downwards. Above about 0.63 V at ss, res_bcs and 125 C the reference
+amplifier runs out of headroom, and a step to 0.65 V there lands in a state with half as
+much current again (B2 in the design review). The VREF that holds every limit at every
+corner of the decision runs is 0.565 to 0.605 V, so the reference must be held to about
+1% of 0.60 V.
 
 The tests compare the bench with the design equation and with stand-ins
 (``tests/test_bias_bench.py``). The tail current agrees within 3% with (VREF/2)/R_X
-from the kit's rppd model card, and the current step with the same equation at 0.65 V.
+from the kit's rppd model card, and the current step with the same equation at 0.55 V.
 A stand-in bias checks each edge of the 10% band, the settling limit, a tail stuck at
-zero and a tail that settles away from its operating point.
+zero, a tail that settles away from its operating point, the least step in both senses,
+and the overshoot of a known dip (22%) and of a bump the wrong way (none).
 
-The cell is 195 sites wide (93.6 um by 3.78 um). The NMOS row sets the width, and the
-compensation capacitor alone takes 22 um. All seven rppd lie over the NWell with their
-body on VDD. The internal routing uses Metal3 on six tracks clear of the VBN track, so
-the router loses Metal3 over most of the cell.
+The cell is 278 sites wide (133.44 um by 3.78 um). The NMOS row sets the width, and the
+VBN capacitor alone takes about 44 um. All seven rppd lie over the NWell with their body
+on VDD. The internal routing uses Metal3 on six tracks clear of the VBN track, so the
+router loses Metal3 over most of the cell. G1 reaches its capacitor XCG on about 36 um
+of Metal3, whose resistance the capacitance-only extraction does not see.
+
+Open findings of the design review on this cell are B2 (the reference amplifier's
+headroom when hot), B4 (the spread of the swing under mismatch, 14 to 17 mV at one
+sigma with the kit's mismatch models, which signoff does not judge) and B6 (the copy
+mirror's 2 to 4% error).

@@ -98,33 +98,34 @@ swing of a real buffer. signoff runs it on the extracted netlists for the swing 
      - Delay (ps)
      - Toggle rate (GHz)
    * - typical, res_typ
-     - 293 to 319
-     - 204 to 215
-     - 0.39 to 0.48
+     - 299 to 320
+     - 208 to 216
+     - 0.39 to 0.47
      - 37 to 40
      - 3.2 to 3.5
    * - typical, res_bcs
-     - 286 to 316
-     - 223 to 236
+     - 294 to 317
+     - 229 to 237
      - 0.39 to 0.47
-     - 34 to 37
+     - 34 to 36
      - 3.5 to 3.8
    * - slow, res_wcs
-     - 292 to 311
-     - 182 to 191
-     - 0.25 to 0.33
+     - 302 to 312
+     - 188 to 191
+     - 0.25 to 0.32
      - 40 to 43
      - 3.0 to 3.3
    * - slow, res_bcs
-     - 275 to 307
-     - 213 to 229
-     - 0.24 to 0.32
-     - 34 to 37
+     - 298 to 309
+     - 228 to 231
+     - 0.24 to 0.31
+     - 34 to 36
      - 3.6 to 3.9
 
 The res_bcs rows are the architecture's extra resistor corner, outside the two CI corners
-that signoff judges. The lowest swing is 275 mV at the slow corner, res_bcs and 125 C,
-5 mV above the floor. The toggle rate is that of a chain, because the driver is the same
+that signoff judges. The lowest swing is 294 mV at the typical corner, res_bcs and 125 C,
+and the highest tail current 237 uA at the typical corner, res_bcs and -40 C, 3 uA below
+the bias row's ceiling. The toggle rate is that of a chain, because the driver is the same
 cell and its own edges slow down with the frequency as well.
 
 The tests compare the bench with design equations and second simulations on the

@@ -46,17 +46,17 @@ Measured by the bench benches/cmlbuf_2.sp on the netlist that ``signoff extract`
 ===============  =========  ========  =============  =========  =============  ==========  =================
 Corner           Resistors  Temp (C)  Swing (mV)     Tail (uA)  Tail node (V)  Delay (ps)  Toggle rate (GHz)
 ===============  =========  ========  =============  =========  =============  ==========  =================
-typ_1p20V_27C    typ        -40       319            215.3      0.3924         37.27       3.475
-typ_1p20V_27C    typ        27        311.4          211.1      0.4264         37.98       3.382
-typ_1p20V_27C    typ        125       293.2          204.4      0.4767         39.76       3.204
-typ_1p20V_27C    bcs        -40       315.9          236.1      0.3863         34.33       3.769
-typ_1p20V_27C    bcs        27        306.9          231.2      0.4204         34.97       3.668
-typ_1p20V_27C    bcs        125       285.8          223.5      0.4706         36.54       3.475
-slow_1p08V_125C  wcs        -40       310.7          190.9      0.2503         39.86       3.292
-slow_1p08V_125C  wcs        27        305.5          187.8      0.2807         40.77       3.204
-slow_1p08V_125C  wcs        125       291.6          182.1      0.329          42.94       3.035
-slow_1p08V_125C  bcs        -40       306.9          228.8      0.2395         34.12       3.872
-slow_1p08V_125C  bcs        27        298.1          223.5      0.2707         34.91       3.769
-slow_1p08V_125C  bcs        125       275            213.4      0.3211         36.7        3.57
+typ_1p20V_27C    typ        -40       319.8          215.8      0.3919         37.22       3.475
+typ_1p20V_27C    typ        27        314.1          212.8      0.4246         37.89       3.382
+typ_1p20V_27C    typ        125       299.1          207.9      0.4729         39.62       3.204
+typ_1p20V_27C    bcs        -40       317.2          237.1      0.3855         34.27       3.769
+typ_1p20V_27C    bcs        27        310.8          233.9      0.4179         34.86       3.668
+typ_1p20V_27C    bcs        125       293.8          228.7      0.4654         36.38       3.475
+slow_1p08V_125C  wcs        -40       311.6          191.4      0.2498         39.8        3.292
+slow_1p08V_125C  wcs        27        309.1          189.9      0.2784         40.64       3.204
+slow_1p08V_125C  wcs        125       302            187.8      0.3226         42.67       3.035
+slow_1p08V_125C  bcs        -40       309.4          230.5      0.238          34.04       3.872
+slow_1p08V_125C  bcs        27        306.4          229.2      0.2658         34.71       3.769
+slow_1p08V_125C  bcs        125       298.1          228.3      0.3071         36.31       3.57
 Specification                         270 to 330 mV
 ===============  =========  ========  =============  =========  =============  ==========  =================

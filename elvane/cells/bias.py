@@ -32,8 +32,11 @@ SALBLOCK_LOW = 1.85
 SALBLOCK_HIGH = 3.43
 # Via1 on Metal1 dropped from the VDD rail
 DROP_VIA = 3.30
-# the OTA's PMOS right of XMB8's left edge, which keeps their runs clear of the NMOS runs below
-OTA_OFFSET = 0.50
+# Via1 at the top of an OTA PMOS drain, under its Metal3 on the top track
+DRAIN_VIA = 3.105
+# the OTA's PMOS from XMB8's left edge, which keeps their runs clear of the NMOS runs below
+# and puts XMB6's first drain in line with XMB8's
+OTA_OFFSET = 0.0
 
 # NMOS from the left: device, terminal of its first column, shares that column with the one before
 NMOS = (
@@ -46,7 +49,7 @@ NMOS = (
     ("XMT", "s", False),
 )
 PMOS = (
-    ("XMS3", "s", False), ("XMA3", "d", False), ("XMA4", "s", True),
+    ("XMS3", "s", False), ("XCG", "s", False), ("XMA3", "d", False), ("XMA4", "s", True),
     ("XMPF", "s", False), ("XMPC", "s", True),
     ("XMB6", "s", False), ("XMB4", "s", True), ("XMB3", "s", True), ("XMB7", "s", True),
 )
@@ -58,6 +61,8 @@ RESISTOR_ROWS = (
 LOAD = ("XRX", "X", "VDD")
 # the XMA2 gate that carries the VREF pin
 VREF_GATE = 4
+# XCG gates with a contact, clear of the VBN runs of XCV, XMS2 and XMA5 below
+CAP_GATES = (0, 1, 2, 3, 4, 7)
 # inner nets named for benches: net, device whose column carries the label
 PROBES = (("X", "XMD"), ("T", "XMNM"), ("G1", "XMA2"), ("S", "XMS2"))
 
@@ -281,12 +286,27 @@ def _check(cell):
             raise cdl.SchematicError(f"{NAME}: {name} lies over the NWell, so its body must be VDD")
 
 
-def _vref_shift(devices, nmos_bottom):
+def _vref_shift(devices, nmos_bottom, extra=0):
     # moves XMA1 and all after it right until the VREF gate sits on a Metal2 track
     trial = devices.row(NMOS, nmos_bottom, {"XCV": MARGIN})
-    gate = trial["XMA2"].gate_centres()[VREF_GATE]
+    gate = trial["XMA2"].gate_centres()[VREF_GATE] + extra
     pitch = slice.TRACK_PITCH["Metal2"]
-    return trial["XMA1"].left + _round(math.ceil(round(gate / pitch, 6)) * pitch - gate)
+    return _round(trial["XMA1"].left + extra + math.ceil(round(gate / pitch, 6)) * pitch - gate)
+
+
+def _block_left(devices, xcv):
+    # the VSS head of the upper rppd row over XCV's fifth source, so it drops onto it
+    length = _round(devices.resistor(RESISTOR_ROWS[0][0][0], 0)[1].width())
+    vss_unit = [index for index, (_, left, _) in enumerate(RESISTOR_ROWS[1]) if left == "VSS"][0]
+    _, block, pair, _ = devices.resistor(RESISTOR_ROWS[1][vss_unit][0], 0)
+    left = _round(xcv.xs("VSS")[4] - (pair[0].center().x - block.left) - vss_unit * length)
+    return left, length, _round(left + len(RESISTOR_ROWS[0]) * length)
+
+
+def _load_origin(devices, pmos):
+    # the replica load past the OTA's PMOS, its X head on the left
+    _, block, _, _ = devices.resistor(LOAD[0], 0)
+    return _round(max(mos.right for mos in pmos.values()) + GAP - block.left)
 
 
 def _gate_offset(devices, name, first):
@@ -298,9 +318,18 @@ def place(devices):
     nmos_bottom = _round(slice.RAILS["VSS"] + TIE_HEIGHT / 2 + kit.rule("pSD.c1") + kit.rule("pSD.j"))
     nmos = devices.row(NMOS, nmos_bottom, {"XCV": MARGIN, "XMA1": _vref_shift(devices, nmos_bottom)})
 
+    # XCG between the rppd block and XMA3, the reference amplifier moved right to make room
+    cap = _round(_block_left(devices, nmos["XCV"])[2] + GAP)
+    width = devices.mos("XCG", "s", 0, 0).right
+    xma3 = nmos["XMA1"].xs("G1D")[-1] - _gate_offset(devices, "XMA3", "d")
+    extra = _round(max(0, cap + width + GAP - xma3))
+    if extra:
+        nmos = devices.row(NMOS, nmos_bottom, {"XCV": MARGIN, "XMA1": _vref_shift(devices, nmos_bottom, extra)})
+
     # XMA3's gate over XMA1's last drain, the OTA's PMOS over its NMOS
     lefts = {
         "XMS3": MARGIN,
+        "XCG": cap,
         "XMA3": _round(nmos["XMA1"].xs("G1D")[-1] - _gate_offset(devices, "XMA3", "d")),
         "XMB6": _round(nmos["XMB8"].left + OTA_OFFSET),
     }
@@ -371,9 +400,12 @@ def draw(schematic):
     cell = cdl.read(schematic, NAME)
     _check(cell)
 
-    _, nmos, pmos = place(Devices(Drawing(NAME), cell))
-    right = max(mos.right for mos in list(nmos.values()) + list(pmos.values()))
-    sites = math.ceil(round((right + MARGIN) / slice.SITE_WIDTH, 6))
+    trial = Devices(Drawing(NAME), cell)
+    _, nmos, pmos = place(trial)
+    _, block, _, _ = trial.resistor(LOAD[0], 0)
+    right = max([mos.right + MARGIN for mos in list(nmos.values()) + list(pmos.values())]
+                + [_load_origin(trial, pmos) + block.right + slice.EXTBLOCK_SIDE_SPACE])
+    sites = math.ceil(round(right / slice.SITE_WIDTH, 6))
     row = Row(NAME, sites)
     drawing = row.drawing
     devices = Devices(drawing, cell)
@@ -396,14 +428,11 @@ def draw(schematic):
         for x in mos.xs("VDD"):
             drawing.box("Metal1", _round(x - half), mos.strip[1], _round(x + half), vdd_edge)
 
-    # rppd units in two rows, the VSS head of the upper row over XCV's fifth source so it drops onto it
+    # rppd units in two rows
     xcv = nmos["XCV"]
     _, sample, _, _ = devices.resistor(RESISTOR_ROWS[0][0][0], 0)
     bottoms = (SALBLOCK_LOW, _round(SALBLOCK_HIGH - sample.height()))
-    length = _round(sample.width())
-    vss_unit = [index for index, (_, left, _) in enumerate(RESISTOR_ROWS[1]) if left == "VSS"][0]
-    _, block, pair, _ = devices.resistor(RESISTOR_ROWS[1][vss_unit][0], 0)
-    block_left = _round(xcv.xs("VSS")[4] - (pair[0].center().x - block.left) - vss_unit * length)
+    block_left, length, block_right = _block_left(devices, xcv)
     heads = {}
     for level, units in enumerate(RESISTOR_ROWS):
         for index, (name, left_net, right_net) in enumerate(units):
@@ -413,18 +442,16 @@ def draw(schematic):
             for net, head in zip((left_net, right_net), pair):
                 heads.setdefault(net, []).append(head.moved(origin, 0))
     # one EXTBlock and one pSD over both rows, so the heads leave no notch between them
-    block_right = _round(block_left + len(RESISTOR_ROWS[0]) * length)
     top = _round(bottoms[1] + sample.height())
     inset = _round((sample.height() - cell.device(RESISTOR_ROWS[0][0][0]).size("w")) / 2 - kit.rule("Rppd.b"))
     drawing.box("EXTBlock", block_left, bottoms[0], block_right, top)
     drawing.box("pSD", block_left, _round(bottoms[0] + inset), block_right, _round(top - inset))
 
-    # replica load with its X head over the gap between XMB1 and XMD
+    # replica load
     name, left_net, right_net = LOAD
     variant, block, pair, shift = devices.resistor(name, 0)
     shift = _round(SALBLOCK_HIGH - block.height() - block.bottom + shift)
-    gap = _round((nmos["XMB1"].columns[-1][0] + nmos["XMD"].columns[0][0]) / 2)
-    origin = _round(gap - pair[0].center().x)
+    origin = _load_origin(devices, pmos)
     drawing.top.insert(db.CellInstArray(variant.cell_index(), db.Trans(1, False, um(origin), um(shift))))
     for net, head in zip((left_net, right_net), pair):
         heads.setdefault(net, []).append(head.moved(origin, shift))
@@ -451,6 +478,7 @@ def draw(schematic):
         return [centres[index] for index in indexes]
 
     tap = {
+        # XCV's gates under XCG go without a contact, to keep clear of XCG's runs
         "XCV": taps.bus(groups["XCV"], gates("XCV", range(5))),
         "XMS2": taps.bus(groups["XMS2"], gates("XMS2", (0, 1))),
         "XMS1": taps.bus(groups["XMS1"], gates("XMS1", (0,))),
@@ -463,13 +491,17 @@ def draw(schematic):
         "XMB2": taps.bus(groups["XMB2"], gates("XMB2", (0, 3))),
         "XMB1": taps.bus(groups["XMB1"], gates("XMB1", (0, 2))),
         "XMD": taps.bus(groups["XMD"], [_end_tap(nmos["XMC"])]),
-        "XMT": taps.bus(groups["XMT"], gates("XMT", range(10))),
+        # no contact under an XMB7 drain, whose VBN run lands on the bias track beside it
+        "XMT": taps.bus(groups["XMT"], [x for x in gates("XMT", range(10))
+                                        if all(abs(x - drain) >= 2 * WIRE + kit.rule("Mn.b")
+                                               for drain in pmos["XMB7"].xs("VBN"))]),
         # XMS3's gate over XCV's second source, to drop onto it
         "XMS3": taps.bus(groups["XMS3"], [xcv.xs("VSS")[1]]),
+        "XCG": taps.bus(groups["XCG"], gates("XCG", CAP_GATES)),
         "XMA3": taps.bus(groups["XMA3"], [nmos["XMA1"].xs("G1D")[-1]]),
         # on XMA2's first G1 column, so the two share one Metal2 run
         "XMPF": taps.bus(groups["XMPF"], [nmos["XMA2"].xs("G1")[0]]),
-        "XMB6": taps.bus(groups["XMB6"], gates("XMB6", (3,))),
+        "XMB6": taps.bus(groups["XMB6"], gates("XMB6", (9,))),
         "XMB3": taps.bus(groups["XMB3"], gates("XMB3", (1,))),
     }
     for name, net in (("XMA3", "G1D"), ("XMB4", "P2"), ("XMB3", "P1")):
@@ -479,6 +511,13 @@ def draw(schematic):
     def columns(name, net, indexes=None):
         mos = nmos.get(name) or pmos[name]
         return _column_pins(mos, net, indexes)
+
+    def drains(name, net):
+        pins = columns(name, net)
+        for pin in pins:
+            pin.via = DRAIN_VIA
+            wiring.via1(net, pin.x, pin.via)
+        return pins
 
     low, high, bias = LOW_TRACKS, HIGH_TRACKS, slice.BIAS_CENTRE
 
@@ -499,7 +538,9 @@ def draw(schematic):
     wiring.net("S", low[1], [Pin(pmos["XMS3"].xs("S")[0], *pmos["XMS3"].strip)] + columns("XMS2", "S") + tap["XMS1"])
     wiring.net("A1S", low[0], columns("XMA5", "A1S") + columns("XMA1", "A1S") + columns("XMA2", "A1S", (1, 2)))
     wiring.net("G1D", low[1], columns("XMA1", "G1D") + tap["XMA3"])
-    wiring.net("G1", low[2], columns("XMA4", "G1") + tap["XMPF"] + columns("XMA2", "G1"))
+    riser = columns("XMA4", "G1")
+    wiring.net("G1", low[2], riser + tap["XMPF"] + columns("XMA2", "G1"))
+    wiring.net("G1", high[2], tap["XCG"] + riser)
     riser = head("R")
     wiring.net("R", low[2], [riser] + tap["XMA1"])
     wiring.net("R", high[1], [riser] + columns("XMPF", "R"))
@@ -512,9 +553,11 @@ def draw(schematic):
     wiring.net("T", low[1], columns("XMNM", "T", (0, 1)) + [riser] + tap["XMB2"])
     wiring.net("T", high[0], [head("T"), riser])
 
-    # OTA
-    wiring.net("Q", low[0], tap["XMB8"] + columns("XMB8", "Q") + columns("XMB6", "Q"))
-    wiring.net("P2", low[2], tap["XMB6"] + columns("XMB2", "P2"))
+    # OTA, the drains of each PMOS joined on the top track
+    for name, net in (("XMB6", "Q"), ("XMB4", "P2"), ("XMB3", "P1")):
+        wiring.net(net, high[2], drains(name, net))
+    wiring.net("Q", low[0], tap["XMB8"] + columns("XMB8", "Q") + columns("XMB6", "Q", (0,)))
+    wiring.net("P2", high[1], tap["XMB6"] + columns("XMB2", "P2"))
     wiring.net("P1", high[0], tap["XMB3"] + columns("XMB1", "P1"))
     wiring.net("A2S", low[0], columns("XMB5", "A2S") + columns("XMB2", "A2S", (1, 2)) + columns("XMB1", "A2S", (1, 2)))
 
