@@ -4,7 +4,9 @@ import functools
 import json
 import os
 import re
+import shutil
 import sys
+import tempfile
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -333,10 +335,18 @@ def load_pcell_library(kit=KIT):
     for folder in klayout_python_paths(kit):
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
+    # The library writes each preprocessed module under a fixed name in the temporary folder
+    # and deletes it after loading, so two builds at once race for the same file. Each
+    # process therefore loads it from a folder of its own.
+    shared = tempfile.tempdir
+    tempfile.tempdir = tempfile.mkdtemp(prefix="elvane_pcells_")
     try:
         import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
     except Exception as error:
         raise KitError(f"kit {kit} PCell library sg13g2_pycell_lib does not load: {error}") from None
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = shared
     library = db.Library.library_by_name("SG13_dev")
     if library is None:
         raise KitError(f"kit {kit} PCell library SG13_dev is not registered after import")

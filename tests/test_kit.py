@@ -1,3 +1,7 @@
+import os
+import subprocess
+import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -175,3 +179,20 @@ def test_pad_pitch_of_other_lef():
 def test_bad_pad_lef(case, message):
     with pytest.raises(KitError, match=message):
         kit.pad_pitch(CASES / case)
+
+
+def test_pcell_library_loads_in_parallel(tmp_path):
+    """The kit's library writes its modules under fixed names in the temporary folder, so
+    loads that share that folder race for them. Four loads at once, in a shared TMPDIR."""
+    environment = os.environ | {"TMPDIR": str(tmp_path)}
+    command = [sys.executable, "-c", "from elvane import kit; kit.load_pcell_library()"]
+    runs = [subprocess.Popen(command, env=environment, stderr=subprocess.PIPE, text=True) for _ in range(4)]
+    failures = [run.communicate()[1] for run in runs if run.wait() != 0]
+    assert not failures, failures[0]
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_pcell_library_keeps_the_temporary_folder():
+    before = tempfile.gettempdir()
+    kit.load_pcell_library()
+    assert tempfile.gettempdir() == before
