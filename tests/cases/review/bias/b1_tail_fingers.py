@@ -1,19 +1,13 @@
 # B1: buffer tail drawn as 10 fingers, replica tail as one
 
-from common import SUPPLY, cells, chain, header, need, run, run_all
-
-CORNERS = [(mos, res, temp) for mos in ("tt", "ss")
-           for res in ("res_typ", "res_wcs", "res_bcs") for temp in (-40, 27, 125)]
+from common import CORNERS, SUPPLY, cells, chain, header, need, run, run_all, supplies
 
 
 def deck(case, replica_ng):
     mos, res, temp = case
     vdd = SUPPLY[mos]
     return header(mos, res, temp) + cells(replica_ng) + f"""
-VDD vdd 0 {vdd}
-VREF vref 0 0.6
-XB vref vbn vdd 0 elvane_bias
-{chain(vdd)}
+{supplies(vdd)}{chain(vdd)}
 * lone tails at the buffer's tail voltage
 XF1 f1 vbn 0 0 sg13_lv_nmos w=8u l=0.5u
 XF2 f2 vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=2

@@ -2,23 +2,14 @@
 
 import re
 
-from common import SUPPLY, cells, chain, header, need, run, run_all
-
-CORNERS = [(mos, res, temp) for mos in ("tt", "ss")
-           for res in ("res_typ", "res_wcs", "res_bcs") for temp in (-40, 27, 125)]
-
-# replica tail drawn like the buffer tails, so B1 does not mask this case
-REPLICA_NG = 10
+from common import CORNERS, REPLICA_NG, SUPPLY, cells, chain, header, need, run, run_all, supplies
 
 
 def sweep_deck(case):
     mos, res, temp = case
     vdd = SUPPLY[mos]
     return header(mos, res, temp) + cells(REPLICA_NG) + f"""
-VDD vdd 0 {vdd}
-VREF vref 0 0.6
-XB vref vbn vdd 0 elvane_bias
-{chain(vdd, 3)}
+{supplies(vdd)}{chain(vdd, 3)}
 .control
 set width=400
 save all @n.x3.xmt.nsg13_lv_nmos[ids]

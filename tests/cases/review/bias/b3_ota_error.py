@@ -1,10 +1,7 @@
 # B3: OTA input pair in triode, low loop gain and a standing X-T error
 
-from common import SUPPLY, cells, chain, header, need, run, run_all
+from common import CORNERS, REPLICA_NG, SUPPLY, cells, chain, header, need, run, run_all, supplies
 
-CORNERS = [(mos, res, temp) for mos in ("tt", "ss")
-           for res in ("res_typ", "res_wcs", "res_bcs") for temp in (-40, 27, 125)]
-REPLICA_NG = 10
 
 # loop broken at the OTA output, probes of Middlebrook's method
 PROBE = [("XMB7 VBN P1", "XMB7 VBNO P1"), ("XMB9 VBN Q", "XMB9 VBNO Q"),
@@ -18,10 +15,7 @@ def deck(case, wide):
     vdd = SUPPLY[mos]
     edits = PROBE + (WIDE_LOADS if wide else [])
     return header(mos, res, temp) + cells(REPLICA_NG, edits) + f"""
-VDD vdd 0 {vdd}
-VREF vref 0 0.6
-XB vref vbn vdd 0 elvane_bias
-{chain(vdd)}
+{supplies(vdd)}{chain(vdd)}
 .control
 op
 let swing = v(y4)-v(y4n)

@@ -3,9 +3,8 @@
 import re
 import statistics
 
-from common import SUPPLY, cells, chain, header, need, run, run_all
+from common import REPLICA_NG, SUPPLY, cells, chain, header, need, run, run_all, supplies
 
-REPLICA_NG = 10
 RUNS = 100
 CORNERS = [("tt", "res_typ", 27), ("tt", "res_bcs", -40), ("ss", "res_wcs", 125), ("ss", "res_bcs", 125)]
 GROUPS = {
@@ -38,10 +37,7 @@ def deck(case, keep=None):
     mos, res, temp = case
     vdd = SUPPLY[mos]
     return header(mos, res, temp, mismatch=True) + netlist(keep) + f"""
-VDD vdd 0 {vdd}
-VREF vref 0 0.6
-XB vref vbn vdd 0 elvane_bias
-{chain(vdd)}
+{supplies(vdd)}{chain(vdd)}
 .control
 op
 let swing = v(y4)-v(y4n)

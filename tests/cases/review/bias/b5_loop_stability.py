@@ -1,8 +1,7 @@
 # B5: loop gain of both loops by Middlebrook's double injection
 
-from common import SUPPLY, cells, header, need, run, run_all
+from common import REPLICA_NG, SUPPLY, cells, header, need, run, run_all, supplies
 
-REPLICA_NG = 10
 
 # loop 1 is broken at the reference amplifier's output, loop 2 at the OTA output
 BREAK = {
@@ -21,10 +20,7 @@ def deck(loop, mos, temp, buffers, extra):
         edits.append(("XCV VSS VBN", extra + "\nXCV VSS VBN"))
     driver, load = NODES[loop]
     text = header(mos, "res_typ", temp) + cells(REPLICA_NG, edits) + f"""
-VDD vdd 0 {vdd}
-VREF vref 0 0.6
-XB vref vbn vdd 0 elvane_bias
-VA a0 0 {vdd}
+{supplies(vdd)}VA a0 0 {vdd}
 VAN a0n 0 {vdd - 0.3:.3f}
 """
     for k in range(buffers):

@@ -1,20 +1,13 @@
 # B6: the plan's tail current figures against the circuit
 
-from common import SUPPLY, cells, chain, header, need, run, run_all
-
-CORNERS = [(mos, res, temp) for mos in ("tt", "ss")
-           for res in ("res_typ", "res_wcs", "res_bcs") for temp in (-40, 27, 125)]
-REPLICA_NG = 10
+from common import CORNERS, REPLICA_NG, SUPPLY, cells, chain, header, need, run, run_all, supplies
 
 
 def deck(case):
     mos, res, temp = case
     vdd = SUPPLY[mos]
     return header(mos, res, temp) + cells(REPLICA_NG) + f"""
-VDD vdd 0 {vdd}
-VREF vref 0 0.6
-XB vref vbn vdd 0 elvane_bias
-{chain(vdd)}
+{supplies(vdd)}{chain(vdd)}
 .control
 op
 let tdrop = v(vdd)-v(xb.t)

@@ -14,6 +14,13 @@ WORKERS = 2
 # slow rows pair ss with 1.08 V, typical rows tt with 1.20 V
 SUPPLY = {"tt": 1.20, "ss": 1.08, "ff": 1.32}
 
+# the 18 cases of most scripts
+CORNERS = [(mos, res, temp) for mos in ("tt", "ss")
+           for res in ("res_typ", "res_wcs", "res_bcs") for temp in (-40, 27, 125)]
+
+# replica tail drawn like the buffer tails, so B1 does not mask the other cases
+REPLICA_NG = 10
+
 # Both subcircuits are copied unchanged from the plan's schematics.
 BIAS = """
 .SUBCKT elvane_bias VREF VBN VDD VSS
@@ -121,6 +128,11 @@ def need(values, text, names):
 def run_all(function, cases):
     with ThreadPoolExecutor(WORKERS) as pool:
         return list(pool.map(function, cases))
+
+
+def supplies(vdd):
+    """VDD, an ideal 0.60 V VREF and the bias cell."""
+    return f"VDD vdd 0 {vdd}\nVREF vref 0 0.6\nXB vref vbn vdd 0 elvane_bias\n"
 
 
 def chain(vdd, stages=4):

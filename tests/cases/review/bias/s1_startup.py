@@ -1,8 +1,7 @@
 # Start-up of elvane_bias from the zero state, after a supply dip and from forced states
 
-from common import SUPPLY, cells, header, need, run, run_all
+from common import REPLICA_NG, SUPPLY, cells, header, need, run, run_all, supplies
 
-REPLICA_NG = 10
 START = 0.1e-6
 
 
@@ -63,10 +62,7 @@ def operating_point(case):
     mos, res, temp = case
     vdd = SUPPLY[mos]
     text = header(mos, res, temp) + cells(REPLICA_NG) + f"""
-VDD vdd 0 {vdd}
-VREF vref 0 0.6
-XB vref vbn vdd 0 elvane_bias
-VA a0 0 {vdd}
+{supplies(vdd)}VA a0 0 {vdd}
 VAN a0m 0 {vdd - 0.3:.3f}
 VAM s0 0 0
 X0 a0 a0m y0 y0n vbn vdd s0 elvane_cmlbuf_2

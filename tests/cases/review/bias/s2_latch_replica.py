@@ -1,8 +1,7 @@
 # Does the replica follow a two-level cell? A CML latch with 8 um pairs on the same VBN
 
-from common import SUPPLY, cells, header, need, run, run_all
+from common import REPLICA_NG, SUPPLY, cells, header, need, run, run_all, supplies
 
-REPLICA_NG = 10
 
 # latch drawn the way the plan describes it, tail like the buffer's
 LATCH = """
@@ -25,10 +24,7 @@ def deck(case):
     vdd = SUPPLY[mos]
     clock = "c2 c2n" if track else "c2n c2"
     return header(mos, res, temp) + cells(REPLICA_NG) + LATCH + f"""
-VDD vdd 0 {vdd}
-VREF vref 0 0.6
-XB vref vbn vdd 0 elvane_bias
-VA a0 0 {vdd}
+{supplies(vdd)}VA a0 0 {vdd}
 VAN a0n 0 {vdd - 0.3:.3f}
 X1 a0 a0n d1 d1n vbn vdd 0 elvane_cmlbuf_2
 X2 d1 d1n d2 d2n vbn vdd 0 elvane_cmlbuf_2

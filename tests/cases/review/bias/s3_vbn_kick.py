@@ -1,8 +1,6 @@
 # VBN disturbance with 1 and 30 buffers switching in phase at 1.25 GHz
 
-from common import SUPPLY, cells, header, need, run, run_all
-
-REPLICA_NG = 10
+from common import REPLICA_NG, SUPPLY, cells, header, need, run, run_all, supplies
 
 
 def deck(case):
@@ -10,10 +8,7 @@ def deck(case):
     vdd = SUPPLY[mos]
     period = 0.8e-9
     text = header(mos, res, temp) + cells(REPLICA_NG) + f"""
-VDD vdd 0 {vdd}
-VREF vref 0 0.6
-XB vref vbn vdd 0 elvane_bias
-VCK ck 0 pulse({vdd - 0.3:.3f} {vdd} 0 30p 30p {period/2 - 30e-12} {period})
+{supplies(vdd)}VCK ck 0 pulse({vdd - 0.3:.3f} {vdd} 0 30p 30p {period/2 - 30e-12} {period})
 VCKN ckn 0 pulse({vdd} {vdd - 0.3:.3f} 0 30p 30p {period/2 - 30e-12} {period})
 VAM s0 0 0
 X0 ck ckn y0 y0n vbn vdd s0 elvane_cmlbuf_2
