@@ -44,7 +44,7 @@ class CharacteriseError(RuntimeError):
 
 
 def conditions(cell=None):
-    """(corner, temp, res) in table order; res is None where the corner's own resistors serve."""
+    """(corner, temp, res) in table order, where res None keeps the corner's own resistors."""
     resistors = (None, "bcs") if cell in BEST_RESISTORS else (None,)
     return [(name, temp, res) for name in CORNERS for res in resistors for temp in TEMPERATURES]
 
@@ -56,7 +56,7 @@ def others_of(cell, netlist):
 
 
 def measure(cell, netlist, folder, workers=None, others=None):
-    """One row per condition: {corner, process, vdd, temp, figure...}, in the order of conditions().
+    """One row per condition: {corner, process, vdd, temp, figure...}, in the order of conditions(cell).
 
     others are the netlists of the other cells in the bench, by default found beside the cell's own.
     """
