@@ -9,6 +9,7 @@ from pathlib import Path
 RECIPES = {
     "elvane_bias": "elvane.cells.bias",
     "elvane_cmlbuf_2": "elvane.cells.cmlbuf",
+    "elvane_cmllat_2": "elvane.cells.cmllat",
     "elvane_secprot": "elvane.cells.secprot",
 }
 

@@ -7,7 +7,7 @@ from elvane import build, kit, row, slice
 
 ROOT = Path(__file__).parents[1]
 DBU = 0.001
-ROW_CELLS = ("elvane_cmlbuf_2", "elvane_bias")
+ROW_CELLS = ("elvane_cmlbuf_2", "elvane_bias", "elvane_cmllat_2")
 
 
 def draw(tmp_path_factory, cell):

@@ -59,7 +59,7 @@ def test_path_delays_small():
     assert specify.NOMINAL_SLEW_NS == 0.05
     delays = specify.path_delays(small(), "elvane_cmlbuf_2")
     assert [arc[:2] for arc in delays] == [("A", "Y"), ("A_N", "Y")]
-    assert [arc[2:] for arc in delays] == [pytest.approx((0.030, 0.035)), pytest.approx((0.042, 0.0474))]
+    assert [arc[2:4] for arc in delays] == [pytest.approx((0.030, 0.035)), pytest.approx((0.042, 0.0474))]
 
 
 def test_generated_text(tmp_path):
@@ -113,7 +113,7 @@ def test_time_unit(unit, scale):
         text = text.replace('time_unit : "1ns"', 'time_unit : "1ps"')
     found = specify.path_delays(liberty.read(text), "elvane_cmlbuf_2")
     reference = specify.path_delays(liberty.read((CASES / "small.lib").read_text()), "elvane_cmlbuf_2")
-    for (_, _, rise, fall), (_, _, rise_ns, fall_ns) in zip(found, reference):
+    for (_, _, rise, fall, *_), (_, _, rise_ns, fall_ns, *_) in zip(found, reference):
         assert rise == pytest.approx(rise_ns, rel=1e-6) and fall == pytest.approx(fall_ns, rel=1e-6)
 
 
@@ -121,3 +121,71 @@ def test_unknown_time_unit():
     text = (CASES / "small.lib").read_text().replace('time_unit : "1ns"', 'time_unit : "1fortnight"')
     with pytest.raises(SpecifyError, match="time_unit"):
         specify.path_delays(liberty.read(text), "elvane_cmlbuf_2")
+
+
+# A latch: an edge arc, setup and hold, and the least pulse
+
+def latch(text=None):
+    return liberty.read(text or (CASES / "latch.lib").read_text())
+
+
+def test_latch_paths():
+    """CLK's 30 fF on index_2 (10, 30) gives v = 1, so CLK => Q rises in 0.040 x 0.6 + 0.060 x 0.4 =
+    0.048 and falls in 0.044 x 0.6 + 0.068 x 0.4 = 0.0536. D's 10 fF gives v = 0, 0.02 x 0.6 +
+    0.03 x 0.4 = 0.024 and 0.024 x 0.6 + 0.036 x 0.4 = 0.0288."""
+    delays = specify.path_delays(latch(), "elvane_cmllat_2")
+    assert [(arc[0], arc[1], *arc[4:]) for arc in delays] == [("CLK", "Q", "posedge ", "D"), ("D", "Q", "", "")]
+    assert delays[0][2:4] == pytest.approx((0.048, 0.0536))
+    assert delays[1][2:4] == pytest.approx((0.024, 0.0288))
+
+
+def test_latch_checks():
+    """At 50 ps on both axes (u = v = 0.4): setup rises 0.6 x 0.6 x 0.010 + 0.4 x 0.6 x 0.030 +
+    0.6 x 0.4 x 0.020 + 0.4 x 0.4 x 0.040 = 0.022 against a fall of 0.0188, so the rise is taken;
+    hold rises to -0.0052 against -0.0132, and the pulse is 0.040 + 0.4 x 0.020 = 0.048."""
+    checks = specify.timing_checks(latch(), "elvane_cmllat_2")
+    assert [check[:4] for check in checks] == [("setup", "D", "CLK", "negedge"), ("hold", "D", "CLK", "negedge"),
+                                               ("width", "CLK", "CLK", "posedge")]
+    assert [check[4] for check in checks] == pytest.approx([0.022, -0.0052, 0.048])
+
+
+@pytest.mark.parametrize("first, second", [("rise_constraint", "fall_constraint"), ("fall_constraint", "rise_constraint")])
+def test_latch_setup_is_the_worse_edge_in_both_orders(first, second):
+    """The larger table is named rise in one case and fall in the other; the larger is taken either way."""
+    text = (CASES / "latch.lib").read_text()
+    setup = text[text.index("setup_falling"):text.index("hold_falling")]
+    swapped = setup.replace("rise_constraint", "@").replace("fall_constraint", "rise_constraint").replace("@", "fall_constraint")
+    chosen = setup if first == "rise_constraint" else swapped
+    checks = specify.timing_checks(latch(text.replace(setup, chosen)), "elvane_cmllat_2")
+    assert checks[0][4] == pytest.approx(0.022)
+
+
+def test_latch_text(tmp_path):
+    path = CASES / "latch.lib"
+    written = specify.write_all(tmp_path, path, path)
+    text = written[0].read_text()
+    assert "    (posedge CLK => (Q : D)) = (0.048, 0.054);" in text
+    assert "    $setuphold(negedge CLK, D, 0.022, -0.005);" in text
+    assert "    $width(posedge CLK, 0.048);" in text
+
+
+def test_latch_constraint_without_table():
+    text = (CASES / "latch.lib").read_text()
+    start = text.index("timing_type : min_pulse_width ;")
+    body = text[start:text.index("pin (Q)")]
+    cut = body[:body.index("rise_constraint")] + "}\n    }\n"
+    with pytest.raises(SpecifyError, match="no constraint table"):
+        specify.timing_checks(latch(text.replace(body, cut)), "elvane_cmllat_2")
+
+
+def test_latch_constraint_over_other_axes():
+    text = (CASES / "latch.lib").read_text().replace("variable_2 : constrained_pin_transition", "variable_2 : total_output_net_capacitance")
+    with pytest.raises(SpecifyError, match="template constraint is over"):
+        specify.timing_checks(latch(text), "elvane_cmllat_2")
+
+
+def test_latch_edge_arc_without_storage():
+    text = (CASES / "latch.lib").read_text()
+    storage = text[text.index("    latch (IQ, IQN)"):text.rindex("  }\n}")]
+    with pytest.raises(SpecifyError, match="needs a latch or ff"):
+        specify.path_delays(latch(text.replace(storage, "")), "elvane_cmllat_2")
