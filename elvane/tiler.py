@@ -20,12 +20,22 @@ SPINE_VIA = "Via3_XY"
 EDGES = ("bottom", "top")
 # Block pins stand on the top and bottom edges, so they are drawn on the vertical metals.
 PIN_LAYERS = ("Metal2", "Metal4")
-PIN_LENGTH = 0.52
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 
 
 class TilerError(Exception):
     pass
+
+
+def _pin_length(half, margin, area=None):
+    """The least length in nm, on the 10 nm grid, of a block pin of width 2 x half nm that
+    holds Mn.d by itself. It must fit in the margin below the first row or above the last."""
+    area = kit.rule("Mn.d") if area is None else area
+    length = -(-round(area * DEF_UNITS * DEF_UNITS) // (2 * half) // 10) * 10
+    if length > margin:
+        raise TilerError(f"a block pin needs {length / DEF_UNITS} um for the least metal area, "
+                         f"and the margin is {margin / DEF_UNITS} um")
+    return length
 
 
 def nm(value):
@@ -392,7 +402,8 @@ def tile(block, macros, pitch, track_pitches=None, via=None):
             raise TilerError(f"block pin {plan.name} falls on the {plan.layer} track at x = {x / DEF_UNITS} um "
                              f"of the {plan.edge} edge, which another pin holds")
         taken.add(key)
-        length = nm(PIN_LENGTH)
+        # A pin that the router reaches by a via alone must meet the metal's least area by itself
+        length = _pin_length(half, block.margin)
         y, box = (0, (-half, 0, half, length)) if plan.edge == "bottom" else (height, (-half, -length, half, 0))
         pins.append(PlacedPin(plan.name, plan.direction, plan.layer, x, y, box))
 

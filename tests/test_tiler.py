@@ -113,7 +113,7 @@ def test_garbled_cell_lef(case, message):
 def test_read_block_of_lane():
     block = tiler.read_block(LANE)
     assert block.design == "elvane_lane"
-    assert [row.flip for row in block.rows] == [False, True]
+    assert [row.flip for row in block.rows] == [False, True, False]
 
 
 @pytest.mark.parametrize("case, message", [
@@ -299,8 +299,8 @@ def test_spine_picks_run_under_it(name, x, fed):
 def test_pins_line_up_with_cell_pins():
     plan = tile("full")
     pins = {pin.name: pin for pin in plan.pins}
-    assert (pins["A"].x, pins["A"].y, pins["A"].box) == (5760, 0, (-100, 0, 100, 520))
-    assert (pins["A_1"].x, pins["A_1"].y, pins["A_1"].box) == (5760, plan.height, (-100, -520, 100, 0))
+    assert (pins["A"].x, pins["A"].y, pins["A"].box) == (5760, 0, (-100, 0, 100, 720))
+    assert (pins["A_1"].x, pins["A_1"].y, pins["A_1"].box) == (5760, plan.height, (-100, -720, 100, 0))
     assert pins["A"].direction == "INPUT"
 
 
@@ -338,7 +338,7 @@ def test_write_def(tmp_path):
     assert "ROW ROW_1 CoreSite 0 4620 FS DO 20 BY 1 STEP 480 0 ;" in text
     assert "- inverter_1 test_inv + FIXED ( 8160 4620 ) FS ;" in text
     assert "COMPONENTS 9 ;" in text
-    assert "+ PORT + LAYER Metal2 ( -100 -520 ) ( 100 0 )\n  + FIXED ( 5760 9240 ) N ;" in text
+    assert "+ PORT + LAYER Metal2 ( -100 -720 ) ( 100 0 )\n  + FIXED ( 5760 9240 ) N ;" in text
     assert "SPECIALNETS" not in text
     assert text.rstrip().endswith("END DESIGN")
 
@@ -366,7 +366,30 @@ def test_lane_floorplan(tmp_path):
     # elvane_bias and one elvane_cmlbuf_2 fill 321 of the 333 sites, and two buffers 86
     assert sites["bias"] + sites["row0_buffer"] == 321
     assert sites["row1_buffer0"] + sites["row1_buffer1"] == 86
+    assert sites["row2_clock_buffer"] + sites["row2_latch"] == 130
     assert [one.instance for one in plan.placed if one.macro.name == tiler.BIAS_CELL] == ["bias"]
-    assert plan.spine.instances == ("bias", "row0_buffer", "row1_buffer0", "row1_buffer1")
-    assert plan.spine.landings == (840 + 1890, 840 + 3780 + 1890)
-    assert {pin.name for pin in plan.pins} == {"A", "A_N", "Y", "Y_N", "VREF", "LPBK", "LPBK_N"}
+    assert plan.spine.instances == ("bias", "row0_buffer", "row1_buffer0", "row1_buffer1", "row2_latch", "row2_clock_buffer")
+    assert plan.spine.landings == (840 + 1890, 840 + 3780 + 1890, 840 + 2 * 3780 + 1890)
+    assert {pin.name for pin in plan.pins} == {"A", "A_N", "CLK", "CLK_N", "Y", "Y_N", "VREF", "LPBK", "LPBK_N"}
+
+
+# Block pins hold the least Metal2 area by themselves
+
+def test_pin_length_at_the_least_area():
+    """0.144 um2 over 0.2 um is exactly 0.72 um; a hair more area takes the next 10 nm step."""
+    assert kit.rule("Mn.d") == 0.144
+    assert tiler._pin_length(100, 840) == 720
+    assert tiler._pin_length(100, 840, 0.1441) == 730
+
+
+def test_pin_length_just_fits_the_margin():
+    assert tiler._pin_length(100, 720) == 720
+    with pytest.raises(TilerError, match="margin is 0.71 um"):
+        tiler._pin_length(100, 710)
+
+
+def test_lane_pins_meet_the_least_area(tmp_path):
+    plan = tiler.floorplan(LANE, tmp_path / "lane.def", LANE_LEFS)
+    for pin in plan.pins:
+        left, bottom, right, top = pin.box
+        assert (right - left) * (top - bottom) >= kit.rule("Mn.d") * tiler.DEF_UNITS ** 2

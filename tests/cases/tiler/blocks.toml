@@ -167,7 +167,7 @@ cells = [
 [two_rects]
 design = "test_pins"
 pad_pitches = 2
-margin = 0.0
+margin = 0.84
 [[two_rects.row]]
 flip = false
 cells = [
@@ -190,7 +190,7 @@ at = "high_first/Y"
 [pins_on_one_track]
 design = "test_pins"
 pad_pitches = 2
-margin = 0.0
+margin = 0.84
 [[pins_on_one_track.row]]
 flip = false
 cells = [{instance = "bias", cell = "elvane_bias"}]
@@ -210,7 +210,7 @@ at = "bias/VREF"
 [pin_at_unknown_instance]
 design = "test_pins"
 pad_pitches = 2
-margin = 0.0
+margin = 0.84
 [[pin_at_unknown_instance.row]]
 flip = false
 cells = [{instance = "bias", cell = "elvane_bias"}]
@@ -224,7 +224,7 @@ at = "buffer/A"
 [pin_at_unknown_pin]
 design = "test_pins"
 pad_pitches = 2
-margin = 0.0
+margin = 0.84
 [[pin_at_unknown_pin.row]]
 flip = false
 cells = [{instance = "bias", cell = "elvane_bias"}]
@@ -261,7 +261,7 @@ cells = [{instance = "bias", cell = "elvane_bias"}]
 [pin_on_side_edge]
 design = "test_pins"
 pad_pitches = 2
-margin = 0.0
+margin = 0.84
 [[pin_on_side_edge.row]]
 flip = false
 cells = [{instance = "bias", cell = "elvane_bias"}]
