@@ -8,9 +8,9 @@ CONFIG := signoff/elvane.toml
 
 # blocks get LEF CLASS BLOCK, every other cell CLASS CORE
 BLOCKS := elvane_secprot
-CELLS := $(BLOCKS) elvane_cmlbuf_2 elvane_bias
+CELLS := $(BLOCKS) elvane_cmlbuf_2 elvane_cmllat_2 elvane_bias
 # cells with a measured table and a datasheet
-MEASURED := elvane_secprot elvane_cmlbuf_2 elvane_bias
+MEASURED := elvane_secprot elvane_cmlbuf_2 elvane_cmllat_2 elvane_bias
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
@@ -21,7 +21,7 @@ PICTURES := $(MEASURED:%=build/pictures/%.png)
 # the CML library at the two CI corners, and the specify blocks of its timed cells
 LIB_CORNERS := typ_1p20V_27C slow_1p08V_125C
 LIBS := $(LIB_CORNERS:%=build/lib/elvane_cml_%.lib)
-TIMED := elvane_cmlbuf_2
+TIMED := elvane_cmlbuf_2 elvane_cmllat_2
 SPECIFY := $(TIMED:%=build/specify/%_specify.vh)
 # what the cell recipes import; the views' and the tiler's modules do not touch the layouts
 SOURCES := $(wildcard elvane/cells/*.py) $(addprefix elvane/,__init__.py build.py cdl.py kit.py layout.py row.py slice.py)
@@ -73,6 +73,7 @@ build/tables/%.csv: build/extracted/%.spice benches/*.sp elvane/characterise.py 
 # benches that hold the other CML cell as well
 build/tables/elvane_cmlbuf_2.csv: build/extracted/elvane_bias.spice
 build/tables/elvane_bias.csv: build/extracted/elvane_cmlbuf_2.spice
+build/tables/elvane_cmllat_2.csv: build/extracted/elvane_bias.spice build/extracted/elvane_cmlbuf_2.spice
 
 liberty: $(LIBS)
 

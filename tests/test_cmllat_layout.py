@@ -128,6 +128,23 @@ def test_every_pin_has_two_via2_spots(latch):
         assert all(abs(y - slice.BIAS_CENTRE) > slice.BIAS_WIDTH for y in spots)
 
 
+def tail_middle(layout):
+    """x of the middle of the tail's gates, the only ones 0.5 um long."""
+    channels = region(layout, "GatPoly") & region(layout, "Activ")
+    xs = [box.center().x * DBU for box in (polygon.bbox() for polygon in channels.each()) if box.width() == 500]
+    assert len(xs) == 10, f"found {len(xs)} tail gates"
+    return (min(xs) + max(xs)) / 2
+
+
+def test_clock_pins_either_side_of_the_tail(latch):
+    layout, _ = latch
+    found = pins(layout)
+    middle = tail_middle(layout)
+    left, right = sorted((found[net].center().x for net in ("CLK", "CLK_N")))
+    assert left < middle < right
+    assert right - left == pytest.approx(slice.DIFFERENTIAL_PIN_PITCH)
+
+
 def test_supplies_and_bias_are_the_frame(latch):
     layout, _ = latch
     found = texts(layout)
@@ -243,6 +260,9 @@ def test_the_fault_patch_moves_the_pins(tmp_path, latch):
     patch = (ROOT / "tests" / "faults" / "latch_data_clock_swapped.patch").read_text()
     added = {line[1:].split()[0]: line[1:] for line in patch.splitlines() if line.startswith("+X")}
     assert set(added) == set(SWAPPED)
+    lines = SCHEMATIC.read_text().splitlines()
+    stale = [line[1:] for line in patch.splitlines() if line.startswith("-X") and line[1:] not in lines]
+    assert not stale, f"the patch removes lines that the schematic no longer has: {stale}"
 
     def edit(text):
         return "\n".join(added.get(line.split()[0], line) if line.strip() else line
@@ -301,12 +321,32 @@ def test_refuses_an_even_clock_pair(tmp_path):
 def test_refuses_fingers_just_too_wide(tmp_path):
     # 0.80 um fingers fill the band up to y = 1.28 um, 0.81 um do not
     def edit(text):
-        for device in ("XM1", "XM2", "XM3", "XM4", "XMT"):
+        for device in ("XM1", "XM2", "XMT"):
             text = set_param(text, device, "w", "8.1u")
+        for device in ("XM3", "XM4"):
+            text = set_param(text, device, "w", "16.2u")
         for device in ("XMC1", "XMC2"):
-            text = set_param(text, device, "w", "8.91u")
+            text = set_param(text, device, "w", "12.15u")
         return text
     refused(variant(tmp_path, edit), "do not fit under the NWell")
+
+
+def hold_pair(fingers):
+    def edit(text):
+        for device in ("XM3", "XM4"):
+            text = set_param(set_param(text, device, "ng", fingers), device, "w", f"{0.8 * fingers:g}u")
+        return text
+    return edit
+
+
+def test_draws_the_shortest_hold_pair(tmp_path):
+    # with 14 fingers, XM3 at the right end still reaches under the right load's inner head
+    _, (width, _) = drawn(variant(tmp_path, hold_pair(14)), tmp_path)
+    assert width == pytest.approx(105 * slice.SITE_WIDTH)
+
+
+def test_refuses_a_hold_pair_just_too_short(tmp_path):
+    refused(variant(tmp_path, hold_pair(12)), "inner head is not over XM3's drains")
 
 
 def test_refuses_gates_that_are_no_pair(tmp_path):

@@ -366,7 +366,7 @@ def test_lane_floorplan(tmp_path):
     # elvane_bias and one elvane_cmlbuf_2 fill 321 of the 333 sites, and two buffers 86
     assert sites["bias"] + sites["row0_buffer"] == 321
     assert sites["row1_buffer0"] + sites["row1_buffer1"] == 86
-    assert sites["row2_clock_buffer"] + sites["row2_latch"] == 130
+    assert sites["row2_clock_buffer"] + sites["row2_latch"] == 160
     assert [one.instance for one in plan.placed if one.macro.name == tiler.BIAS_CELL] == ["bias"]
     assert plan.spine.instances == ("bias", "row0_buffer", "row1_buffer0", "row1_buffer1", "row2_latch", "row2_clock_buffer")
     assert plan.spine.landings == (840 + 1890, 840 + 3780 + 1890, 840 + 2 * 3780 + 1890)

@@ -8,11 +8,11 @@ XRL2 VDD Q_N VDD rppd w=1u l=5.565u b=0
 XM1 Q_N D TRACK VSS sg13_lv_nmos w=8u l=0.13u ng=10
 XM2 Q D_N TRACK VSS sg13_lv_nmos w=8u l=0.13u ng=10
 * hold pair, cross-coupled
-XM3 Q_N Q HOLD VSS sg13_lv_nmos w=8u l=0.13u ng=10
-XM4 Q Q_N HOLD VSS sg13_lv_nmos w=8u l=0.13u ng=10
+XM3 Q_N Q HOLD VSS sg13_lv_nmos w=16u l=0.13u ng=20
+XM4 Q Q_N HOLD VSS sg13_lv_nmos w=16u l=0.13u ng=20
 * clock pair, an odd finger count so that each shares a diffusion with its pair and the tail
-XMC1 TRACK CLK TAIL VSS sg13_lv_nmos w=8.8u l=0.13u ng=11
-XMC2 HOLD CLK_N TAIL VSS sg13_lv_nmos w=8.8u l=0.13u ng=11
+XMC1 TRACK CLK TAIL VSS sg13_lv_nmos w=12u l=0.13u ng=15
+XMC2 HOLD CLK_N TAIL VSS sg13_lv_nmos w=12u l=0.13u ng=15
 * tail, drawn as the replica's tail in elvane_bias
 XMT TAIL VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=10
 .ENDS

@@ -12,7 +12,8 @@ from elvane.row import TIE_HEIGHT, Row, cut, landing, track_x
 NAME = "elvane_cmllat_2"
 
 # one diffusion band from the left, each device sharing its end columns with the next
-ORDER = ("XM2", "XM1", "XMC1", "XMT", "XMC2", "XM3", "XM4")
+# XM3 comes last, so that its drains (Q_N) lie under the right load's inner head
+ORDER = ("XM2", "XM1", "XMC1", "XMT", "XMC2", "XM4", "XM3")
 PAIRS = (("XM1", "XM2"), ("XM3", "XM4"), ("XMC1", "XMC2"))
 
 # Signal pins reach two Metal3 tracks above the bias track (2.52 and 2.94), so the two
@@ -306,7 +307,12 @@ def draw(schematic):
 
     # Clock pair: Metal1 runs over the bias drops, from the inner ends of the buses to the
     # middle tracks. A Metal2 run there would lie beside the pins' lower Via2 spot.
-    left_track, right_track = row.centre_tracks()
+    # the two tracks either side of the tail's middle, which lies between the clock devices
+    tail_middle = round(sum(buses["XMT"]) / 2, 3)
+    left_track = int(tail_middle // slice.DIFFERENTIAL_PIN_PITCH)
+    if track_x(left_track) == tail_middle:
+        left_track -= 1
+    right_track = left_track + 1
     via_half = kit.rule("V1.a") / 2
     clock_run = (round(bias + pad + metal1_space, 3), round(bias + pad + metal1_space + 2 * (via_half + kit.rule("V1.c")), 3))
     clock_y = round(sum(clock_run) / 2, 3)
@@ -331,8 +337,12 @@ def draw(schematic):
 
     # Q_N on the left: a riser from the right end of XM1's drains, which is Q_N's pin, onto
     # the Metal1 run between the loads. Q's pin is on the track to its left, away from the data pins.
-    run_y = round(clock_run[1] + metal1_space + pad, 3)
+    # The run lies as high as the riser's Via1 allows, well above the clock runs. At M1.b from
+    # them, extraction gave Q_N 2.8 fF to CLK and CLK_N against 0.2 fF for Q.
+    run_y = round(PIN_TOP - kit.rule("V1.a") / 2 - kit.rule("V1.c1"), 3)
     run = (round(run_y - pad, 3), round(run_y + pad, 3))
+    if run[0] < clock_run[1] + metal1_space:
+        raise RuntimeError(f"{NAME}: Q_N's run at {run} um is within M1.b of the clock runs")
     if run[0] < qn_head.bottom or run[1] > qn_head.top:
         raise cdl.SchematicError(f"{NAME}: Q_N's run at {run} um misses the right load's head")
     riser_track = int(round(qn_left_strap[1] - pin_half, 3) // slice.DIFFERENTIAL_PIN_PITCH)
@@ -349,24 +359,24 @@ def draw(schematic):
     row.pin("Q", riser_track - 1, pin_bottom, PIN_TOP)
     drawing.box("Metal1", riser - pad, run[0], qn_head.left + pad, run[1])
 
-    # Q_N on the right: the inner head down to XM3's drains, and on to XM4's gate bus
+    # Q_N on the right: the inner head down to XM3's drains, and back to the right end of XM4's gate bus
     qn_head_x = round(qn_head.center().x, 3)
     if not (qn_right_strap[0] <= qn_head_x - pad and qn_head_x + pad <= qn_right_strap[1]):
         raise cdl.SchematicError(f"{NAME}: the right load's inner head is not over XM3's drains")
     cut(drawing, "Via1", qn_head_x, run_y)
     drawing.box("Metal2", qn_head_x - pad, high[0], qn_head_x + pad, run[1])
-    hold_qn = gate_tap("XM4", buses["XM4"][0])
-    drawing.box("Metal2", qn_head_x - pad, tap[0], hold_qn + pad, tap[1])
+    hold_qn = gate_tap("XM4", buses["XM4"][1])
+    drawing.box("Metal2", hold_qn - pad, tap[0], qn_head_x + pad, tap[1])
 
-    # Q on the right: down to XM3's gate bus, and to XM4's drains past Q_N's tap
-    hold_q = gate_tap("XM3", round(sum(buses["XM3"]) / 2 / 0.005) * 0.005)
+    # Q on the right: XM3's gate bus beyond Q_N's drop, and XM4's drains short of Q_N's tap
+    hold_q = gate_tap("XM3", round(qn_head_x + 2 * pad + metal2_space, 3))
     clear((hold_q - pad, hold_q + pad), (qn_head_x - pad, qn_head_x + pad), metal2_space, "XM3's gate tap and Q_N's drop")
     drawing.box("Metal2", hold_q - pad, tap[0], hold_q + pad, output_run[1])
-    q_drop = round(hold_qn + 2 * pad + metal2_space, 3)
-    if q_drop + pad > q_right_strap[1]:
+    q_drop = round(hold_qn - 2 * pad - metal2_space, 3)
+    if q_drop - pad < q_right_strap[0]:
         raise cdl.SchematicError(f"{NAME}: XM4's drains end before Q's drop at {q_drop} um")
     drawing.box("Metal2", q_drop - pad, high[0], q_drop + pad, output_run[1])
-    drawing.box("Metal2", q_head_x - pad, output_run[0], q_drop + pad, output_run[1])
+    drawing.box("Metal2", q_head_x - pad, output_run[0], hold_q + pad, output_run[1])
 
     # supply heads up to VDD
     vdd_edge = slice.RAILS["VDD"] - slice.RAIL_WIDTH / 2

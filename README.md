@@ -2,7 +2,7 @@
 
 Elvane is a Python generator of current-mode logic (CML) and ESD protection cells for the IHP SG13G2 process, and of the receiver lane that sits between a pair of sg13g2_io pads and the first CML stage. Every cell is generated from a CDL schematic written as source, signed off with the `signoff` command, characterised on its extracted netlist with our own ngspice runs, and shipped with LEF, Verilog and Liberty views, a measured table and a one-page datasheet.
 
-The library is being built in the order of the architecture. Today it contains the secondary-protection block `elvane_secprot` and the first two row cells, the bias cell `elvane_bias` and the CML buffer `elvane_cmlbuf_2`. Row cells are drawn on the kit's CoreSite with its rails and well plan, and carry the VBN bias track on Metal3, which joins a CML row by abutment (see `doc/slice.rst`). The CML row cells have a Liberty file at each CI corner (`views/lib/`, see `doc/liberty.rst`), and their Verilog models take their delays from it. OpenROAD places and routes the first block that uses every row cell, `blocks/elvane_lane`, the seed of the lane macro. Everything the architecture names and that is not built yet stands in `signoff/pending`, which CI prints on every run.
+The library is being built in the order of the architecture. Today it contains the secondary-protection block `elvane_secprot` and three row cells: the bias cell `elvane_bias`, the CML buffer `elvane_cmlbuf_2` and the CML D-latch `elvane_cmllat_2`. Row cells are drawn on the kit's CoreSite with its rails and well plan, and carry the VBN bias track on Metal3, which joins a CML row by abutment (see `doc/slice.rst`). The CML row cells have a Liberty file at each CI corner (`views/lib/`, see `doc/liberty.rst`), and their Verilog models take their delays from it. OpenROAD routes the first block that uses every row cell, `blocks/elvane_lane`, the seed of the lane macro, whose cells the tiler places. Everything the architecture names and that is not built yet stands in `signoff/pending`, which CI prints on every run.
 
 ## Getting started
 
