@@ -65,7 +65,10 @@ build/lef/%.lef: build/gds/%.gds elvane/lef.tcl
 	test -s build/lef/$*/$*.lef
 	cp build/lef/$*/$*.lef $@
 
-tables: $(TABLES)
+# the latch beside the kit's sg13g2_dlhq_1, measured on the kit's own netlist
+KIT_TABLES := build/tables/elvane_cmllat_2_kit.csv
+
+tables: $(TABLES) $(KIT_TABLES)
 
 build/tables/%.csv: build/extracted/%.spice benches/*.sp elvane/characterise.py elvane/spice.py $(VENV)/.done
 	$(PY) -m elvane.characterise build/extracted build/tables $*
@@ -74,6 +77,9 @@ build/tables/%.csv: build/extracted/%.spice benches/*.sp elvane/characterise.py 
 build/tables/elvane_cmlbuf_2.csv: build/extracted/elvane_bias.spice
 build/tables/elvane_bias.csv: build/extracted/elvane_cmlbuf_2.spice
 build/tables/elvane_cmllat_2.csv: build/extracted/elvane_bias.spice build/extracted/elvane_cmlbuf_2.spice
+
+build/tables/elvane_cmllat_2_kit.csv: build/tables/elvane_cmllat_2.csv benches/kit_dlhq_1.sp elvane/characterise.py elvane/spice.py $(VENV)/.done
+	$(PY) -m elvane.characterise build/extracted build/tables elvane_cmllat_2 --kit
 
 liberty: $(LIBS)
 
@@ -93,6 +99,8 @@ build/datasheets/%.rst: views/tables/%.csv views/lef/%.lef cells/$$*/$$*.cdl $(L
 		elvane/datasheet.py elvane/liberty.py elvane/specify.py signoff/elvane.limits.toml $(VENV)/.done
 	$(PY) -m elvane.datasheet build/datasheets $*
 
+build/datasheets/elvane_cmllat_2.rst: views/tables/elvane_cmllat_2_kit.csv
+
 pictures: $(PICTURES)
 
 build/pictures/%.png: build/gds/%.gds elvane/picture.py $(VENV)/.done
@@ -102,7 +110,7 @@ build/pictures/%.png: build/gds/%.gds elvane/picture.py $(VENV)/.done
 # copies the rebuilt views over the committed ones, after a deliberate change
 commit-views: lef tables liberty
 	cp $(LEF) views/lef/
-	cp $(TABLES) views/tables/
+	cp $(TABLES) $(KIT_TABLES) views/tables/
 	mkdir -p views/lib
 	cp $(LIBS) views/lib/
 	$(MAKE) specify

@@ -95,7 +95,9 @@ First review
      - cmlbuf_2.swing_mv in signoff's run at both CI corners and -40, 27 and 125 C
        (lowest 299.1 mV, at tt 125 C), and cmlbuf_2.vtail_v in the buffer's measured
        table (0.25 V at ss -40 C). bias.itail_ua 179 to 210 uA in signoff's run.
-       The latch's swing row and tail node come with step 3, pending.
+       For the latch (step 3): cmllat_swing and cmllat_swing_top in signoff's run at
+       both CI corners and -40, 27 and 125 C (282.8 to 319.0 mV), and cmllat_2.vtail_v
+       in the latch's measured table (0.220 V at ss -40 C, 0.207 V at res_bcs).
    * - DR7
      - medium
      - The slice drew NWell from the middle line and stopped it at the side edges. Kit
@@ -169,7 +171,10 @@ every figure here names the deck that produced it. The logs of these runs are no
        (results below). elvane_bias has the stacked replica, and the buffer's swing row
        and bias.itail_ua hold at both CI corners and three temperatures (step 2). The
        decision runs put a two-level stack on this bias at 262 to 314 mV with 8 um pairs.
-       The latch's own swing row and tail node at ss -40 C come with step 3, pending.
+       The latch takes CLK unshifted (step 3). Its swing rows hold at both CI corners and
+       three temperatures in signoff's run, and at ss -40 C its tail node at the data
+       crossing is 0.220 V while the tail keeps 96.9% of its settled current
+       (cmllat_tail_share in signoff's run, and the latch's measured table).
    * - R2-2
      - high
      - The HBM bench puts 100 pF of rail capacitance beside the clamp, and the lane
@@ -362,7 +367,13 @@ pending list until the cell's bench runs it.
      - The rule is checked at the crossing that a driving elvane_cmlbuf_2 produces, at the
        resistor corners, and margin comes from a wider tail with the replica widened to
        match.
-     - The latch bench's tail current at ss -40 C. Step 3, pending.
+     - The latch bench drives D and CLK through elvane_cmlbuf_2 drivers and prints the
+       tail current at the data crossing as a share of the settled transparent current,
+       whose stack is the replica's. signoff judges it at 95% or more in the row
+       cmllat_tail_share at both CI corners and -40, 27 and 125 C. At ss -40 C it is
+       96.9% at res_wcs and, in the measured table, 96.3% at res_bcs (step 3). The
+       margin came from the latch's wider clock pair, not from a wider tail, so the
+       replica was left as it is.
    * - P5
      - low
      - In the run with nothing beside the clamp every amp of the pulse enters the block,
@@ -556,3 +567,66 @@ Watch items without a failing case:
 - The bias cell's Metal2 obstruction comes within 0.06 um of its VDD rail between
   x = 81.8 and 112.4 um, where a power stripe would lose its via stack. The block's stripes
   stand clear of it.
+
+Findings while building the latch
+---------------------------------
+
+These came from the latch's own runs in step 3, not from a review. The sizing runs are
+in ``tests/cases/review/latch`` (its README names the deck and the variants).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 32 18
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - high
+     - With every pair 8 um (the replica's stack, and the first schematic), the latch lost
+       its stored value at 125 C when D moved against it while CLK was low. The clock
+       pair's on device has only 60 to 90 mV across it, so the tail node sits just
+       below HOLD, which lies one hold-pair VGS below the high output. The off clock
+       device (gate at VDD - 0.3 V) then conducts, and its current steers through the
+       track pair as D says. Held swing 78 mV at tt 125 C and -289 mV (lost) at
+       res_bcs, on the schematic (sizes.py, variant A).
+     - The hold pair is 16 um and the clock pair 12 um (variant J). The held swing is
+       283 mV at tt 125 C and 274 mV at res_bcs on the schematic, and the extraction
+       gives the same. A wider track pair does not help, and a wider clock pair alone
+       makes it worse.
+     - cmllat_swing, whose figure is the least swing over the transparent state, the held
+       state and the held state with D moved against it, in signoff's run at both CI
+       corners and three temperatures. The latch's measured table holds res_bcs.
+   * - S2
+     - high
+     - The latch is slow. CLK to Q is 137 to 156 ps and D to Q 89 to 101 ps on the
+       extraction at the CI corners, and a divide-by-two of two latches toggles only up
+       to 0.87 to 1.06 GHz (measured table). The outputs carry the 16 um hold pair's gates,
+       about 20 fF of wiring each and the next cell's input through 1.5 kohm. A flip-flop
+       of two latches at the lane's 2.5 GHz clock and the divider's 2.5 GHz row are not
+       reachable with this cell.
+     - None yet. The lane (step 6) and the divider (step 7) need a faster latch: less
+       load on the outputs, a smaller hold pair with another cure for S1, or lower load
+       resistance at a larger tail. The pending list holds the finding.
+     - ``plan:review:S2`` in the pending list; cmldiv_fmax and lane_hot stay pending.
+   * - S3
+     - medium
+     - The locked swing row takes one figure, and the latch's least swing is not its
+       largest: at tt -40 C the transparent swing is 319 mV against a least of 314 mV,
+       close to the 330 mV ceiling. A single least-swing figure cannot see the ceiling.
+     - The bench also prints swing_max_mv, and the implementation's configuration adds
+       the row cmllat_swing_top (270 to 330 mV) beside the locked row.
+     - cmllat_swing_top in signoff's run.
+   * - S4
+     - medium
+     - In the routed block the latch's Q_N reached its block pin through a Via2 alone,
+       and the 0.2 um by 0.52 um pin shape broke Metal2's least area (0.144 um2) in
+       signoff's routed drc. The two-row block had passed only because the router
+       happened to add wire on its pins.
+     - The tiler draws each block pin long enough to hold Mn.d by itself (0.72 um at
+       0.2 um), and refuses a margin too small for it.
+     - ``tests/test_tiler.py`` (the least length, a margin 0.01 um short, and every pin
+       of the lane), and signoff's routed drc.
+

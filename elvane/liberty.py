@@ -13,12 +13,26 @@ class LibertyError(RuntimeError):
 
 @dataclasses.dataclass
 class Arc:
-    """A combinational arc: tables keyed cell_rise, cell_fall, rise_transition and fall_transition,
-    each a list over input slew of lists over load, in seconds."""
+    """A delay arc: tables keyed cell_rise, cell_fall, rise_transition and fall_transition, each a
+    list over input slew of lists over load, in seconds. kind is its timing_type."""
 
     pin: str
     related: str
     sense: str
+    tables: dict
+    kind: str = "combinational"
+
+
+@dataclasses.dataclass
+class Constraint:
+    """A timing check on pin against related, in seconds: kind is setup_falling, hold_falling or
+    min_pulse_width; tables are keyed rise_constraint and fall_constraint, each a list over the
+    related pin's slew of lists over the constrained pin's (min_pulse_width: one list over the
+    pin's slew)."""
+
+    pin: str
+    related: str
+    kind: str
     tables: dict
 
 
@@ -36,6 +50,28 @@ class CmlData:
     energy: dict
     capacitance: dict
     leakage: dict
+    vbn_capacitance: float = None
+
+
+@dataclasses.dataclass
+class LatchData:
+    """A CML latch at one corner, in SI units. arcs hold the data and clock pins' delay arcs,
+    energy is keyed (output, related pin, output edge), capacitance (input pin, its edge), leakage
+    (clock, data, stored) with each a level of the pair's first pin. constraints are over
+    constraint_slews."""
+
+    name: str
+    data: tuple
+    clock: tuple
+    outputs: tuple
+    slews: list
+    loads: list
+    arcs: list
+    energy: dict
+    capacitance: dict
+    leakage: dict
+    constraint_slews: list
+    constraints: list
     vbn_capacitance: float = None
 
 
@@ -82,12 +118,27 @@ def _check_table(name, rows, slews, loads):
         raise LibertyError(f"{name}: a table of {len(rows)} rows for {len(slews)} slews and {len(loads)} loads")
 
 
-def _cml_cell(data, area, vdd):
+def _check_grid(data):
     if len(data.slews) < 2 or len(data.loads) < 2:
         raise LibertyError(f"{data.name}: a grid of {len(data.slews)} slews and {len(data.loads)} loads; each axis needs two or more")
     if sorted(data.slews) != list(data.slews) or sorted(data.loads) != list(data.loads) or len(set(data.slews)) != len(data.slews) \
             or len(set(data.loads)) != len(data.loads):
         raise LibertyError(f"{data.name}: the grid's slews and loads must rise")
+
+
+def _arc_lines(name, arc, template, slews, loads):
+    lines = ["      timing () {", f'        related_pin : "{arc.related}" ;', f"        timing_sense : {arc.sense} ;",
+             f"        timing_type : {arc.kind} ;"]
+    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        if kind not in arc.tables:
+            raise LibertyError(f"{name}: the arc {arc.related} to {arc.pin} has no {kind}")
+        _check_table(f"{name} {arc.related} to {arc.pin} {kind}", arc.tables[kind], slews, loads)
+        lines += [f"        {kind} ({template}) {{", f"          values ({_values(arc.tables[kind], 1e9)}) ;", "        }"]
+    return lines + ["      }"]
+
+
+def _cml_cell(data, area, vdd):
+    _check_grid(data)
     template = f"grid_{data.name}"
     first, second = data.pair
     lines = [f"  cell ({data.name}) {{",
@@ -145,6 +196,86 @@ def _cml_cell(data, area, vdd):
     return templates, lines
 
 
+def _pair_when(pins, level):
+    first, second = pins
+    return f"{first} & !{second}" if level else f"!{first} & {second}"
+
+
+def _latch_cell(data, area):
+    _check_grid(data)
+    slews = list(data.constraint_slews)
+    if len(slews) < 3 or sorted(set(slews)) != slews:
+        # signoff cannot tell a table of two by two from its transpose
+        raise LibertyError(f"{data.name}: constraint slews {slews}; they must rise, three or more")
+    grid, energy, constraint, pulse = (f"{kind}_{data.name}" for kind in ("grid", "energy", "constraint", "pulse"))
+    outputs = [name for name, _ in data.outputs]
+    states = sorted(data.leakage)
+    if not states:
+        raise LibertyError(f"{data.name}: no standing power of any state")
+    lines = [f"  cell ({data.name}) {{",
+             f"    area : {area:.6g} ;",
+             "    dont_use : true ;",
+             "    dont_touch : true ;",
+             f"    cell_leakage_power : {sum(data.leakage.values()) / len(states) * 1e6:.6g} ;"]
+    for clock, level, stored in states:
+        when = " & ".join([_pair_when(data.clock, clock), _pair_when(data.data, level), _pair_when(outputs[:2], stored)])
+        lines += ["    leakage_power () {", f'      when : "{when}" ;', f"      value : {data.leakage[(clock, level, stored)] * 1e6:.6g} ;", "    }"]
+    lines += ["    pg_pin (VDD) {", "      pg_type : primary_power ;", "      voltage_name : VDD ;", "    }",
+              "    pg_pin (VSS) {", "      pg_type : primary_ground ;", "      voltage_name : VSS ;", "    }"]
+
+    checks = {}
+    for check in data.constraints:
+        template = pulse if check.kind == "min_pulse_width" else constraint
+        if check.kind not in ("setup_falling", "hold_falling", "min_pulse_width") or not check.tables:
+            raise LibertyError(f"{data.name}: cannot write the {check.kind} of {check.pin}")
+        group = ["      timing () {", f'        related_pin : "{check.related}" ;', f"        timing_type : {check.kind} ;"]
+        for kind, rows in check.tables.items():
+            height = 1 if check.kind == "min_pulse_width" else len(slews)
+            if kind not in ("rise_constraint", "fall_constraint") or len(rows) != height or any(len(row) != len(slews) for row in rows):
+                raise LibertyError(f"{data.name}: the {check.kind} {kind} of {check.pin} is not a table over the constraint slews")
+            group += [f"        {kind} ({template}) {{", f"          values ({_values(rows, 1e9)}) ;", "        }"]
+        checks.setdefault(check.pin, []).extend([*group, "      }"])
+    for pin in (*data.data, *data.clock):
+        rise, fall = data.capacitance[(pin, "rise")], data.capacitance[(pin, "fall")]
+        lines += [f"    pin ({pin}) {{", "      direction : input ;", *(["      clock : true ;"] if pin == data.clock[0] else []),
+                  f"      capacitance : {(rise + fall) / 2 * 1e15:.6g} ;",
+                  f"      rise_capacitance : {rise * 1e15:.6g} ;",
+                  f"      fall_capacitance : {fall * 1e15:.6g} ;",
+                  "      related_power_pin : VDD ;", "      related_ground_pin : VSS ;", *checks.pop(pin, []), "    }"]
+    if checks:
+        raise LibertyError(f"{data.name}: a constraint on {', '.join(checks)}, which is no input pin")
+    if data.vbn_capacitance is not None:
+        lines += ["    pin (VBN) {", "      direction : input ;", f"      capacitance : {data.vbn_capacitance * 1e15:.6g} ;",
+                  "      related_power_pin : VDD ;", "      related_ground_pin : VSS ;", "    }"]
+    for output, sense in data.outputs:
+        lines += [f"    pin ({output}) {{", "      direction : output ;", f'      function : "{"IQ" if sense > 0 else "IQN"}" ;',
+                  f"      max_capacitance : {data.loads[-1] * 1e15:.6g} ;",
+                  "      related_power_pin : VDD ;", "      related_ground_pin : VSS ;"]
+        for arc in (arc for arc in data.arcs if arc.pin == output):
+            lines += _arc_lines(data.name, arc, grid, data.slews, data.loads)
+        for related in (arc.related for arc in data.arcs if arc.pin == output):
+            lines += ["      internal_power () {", f'        related_pin : "{related}" ;']
+            for edge in ("rise", "fall"):
+                rows = data.energy[(output, related, edge)]
+                _check_table(f"{data.name} {related} to {output} {edge}_power", rows, data.slews, data.loads)
+                lines += [f"        {edge}_power ({energy}) {{", f"          values ({_values(rows, 1e15)}) ;", "        }"]
+            lines.append("      }")
+        lines.append("    }")
+    lines += ["    latch (IQ, IQN) {", f'      data_in : "{data.data[0]}" ;', f'      enable : "{data.clock[0]}" ;', "    }", "  }"]
+    templates = [f"  lu_table_template ({grid}) {{", "    variable_1 : input_net_transition ;",
+                 "    variable_2 : total_output_net_capacitance ;", f'    index_1 ("{_index(data.slews, 1e9)}") ;',
+                 f'    index_2 ("{_index(data.loads, 1e15)}") ;', "  }",
+                 f"  power_lut_template ({energy}) {{", "    variable_1 : input_transition_time ;",
+                 "    variable_2 : total_output_net_capacitance ;", f'    index_1 ("{_index(data.slews, 1e9)}") ;',
+                 f'    index_2 ("{_index(data.loads, 1e15)}") ;', "  }",
+                 f"  lu_table_template ({constraint}) {{", "    variable_1 : related_pin_transition ;",
+                 "    variable_2 : constrained_pin_transition ;", f'    index_1 ("{_index(slews, 1e9)}") ;',
+                 f'    index_2 ("{_index(slews, 1e9)}") ;', "  }",
+                 f"  lu_table_template ({pulse}) {{", "    variable_1 : constrained_pin_transition ;",
+                 f'    index_1 ("{_index(slews, 1e9)}") ;', "  }"]
+    return templates, lines
+
+
 def _bias_cell(data, area):
     return ["  cell (elvane_bias) {",
             f"    area : {area:.6g} ;",
@@ -179,6 +310,19 @@ HEADER = """/*
  * outputs. A pair only moves its constant current from one side to the other, so the
  * energy is close to -C_load x VDD^2 / 2 an output, and adding the switching power that
  * STA counts gives back close to zero.
+ *
+ * elvane_cmllat_2 is open while CLK is high. Its CLK to Q arcs start with D opposite to
+ * the stored value, and its D to Q arcs run with CLK high. Setup, hold and pulse width
+ * are simulated with the tables' lightest load on both outputs, and each is the worse of
+ * Q and Q_N. The setup is the least time from D's 50% crossing to CLK's falling one at
+ * which both outputs take the new value, each with a delay from D at most 10% above its
+ * delay when CLK falls long after. The hold is the least time from CLK's falling 50%
+ * crossing to D's, negative where D may move first, at which both outputs keep the
+ * stored value, each staying on its side of the level where it is judged (a 1 at
+ * VDD - 0.05 V or above, a 0 at VDD - 0.25 V or below). The pulse width is the least CLK high pulse, 50% to 50%, after which both
+ * outputs hold a new value of either level, each with a delay from CLK's rise at most
+ * 10% above its delay after a long pulse. Each figure is found by halving a bracket
+ * 8 times once both its ends have been simulated, and the end that passes is given.
  */
 """
 
@@ -194,8 +338,8 @@ def write(corner_name, vdd, temp, process, cells, areas):
             raise LibertyError(f"no area for {data.name}")
         if isinstance(data, BiasData):
             bodies += _bias_cell(data, areas[data.name])
-        elif isinstance(data, CmlData):
-            more, body = _cml_cell(data, areas[data.name], vdd)
+        elif isinstance(data, (CmlData, LatchData)):
+            more, body = _cml_cell(data, areas[data.name], vdd) if isinstance(data, CmlData) else _latch_cell(data, areas[data.name])
             templates += more
             bodies += body
         else:

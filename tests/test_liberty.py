@@ -247,3 +247,180 @@ def test_lef_area_refuses(path, name, message):
 def test_lef_area_garbled_size():
     with pytest.raises(LibertyError):
         liberty.lef_area(CASES / "cells.lef", "nokit_odd")
+
+
+# The latch
+
+LATCH_OUTPUTS = (("Q", 1), ("Q_N", -1))
+CONSTRAINT_SLEWS = [10e-12, 50e-12, 250e-12]
+STATES = [(1, 0, 0), (1, 1, 1), (0, 0, 0), (0, 1, 0), (0, 0, 1), (0, 1, 1)]
+
+
+def made_up_latch():
+    """Every arc, table, constraint, pin and state holds values that no other one holds."""
+    arcs = []
+    for number, (pin, related, sense, kind) in enumerate([("Q", "CLK", "non_unate", "rising_edge"), ("Q", "D", "positive_unate", "combinational"),
+                                                           ("Q_N", "CLK", "non_unate", "rising_edge"), ("Q_N", "D", "negative_unate", "combinational")]):
+        tables = {name: made_up_table(5000 + 1000 * number + 100 * (index + 1), 1e-12) for index, name in enumerate(KINDS)}
+        arcs.append(liberty.Arc(pin, related, sense, tables, kind))
+    energy = {(output, related, edge): made_up_table(-700 - 200 * number - 50 * index, 1e-17)
+              for number, (output, related) in enumerate([("Q", "CLK"), ("Q", "D"), ("Q_N", "CLK"), ("Q_N", "D")])
+              for index, edge in enumerate(("rise", "fall"))}
+    capacitance = {(pin, edge): (4.1 + index / 10 + (edge == "fall") / 100) * 1e-15 for index, pin in enumerate(("D", "D_N", "CLK", "CLK_N"))
+                   for edge in ("rise", "fall")}
+    leakage = {state: (249 + index / 10) * 1e-6 for index, state in enumerate(STATES)}
+    constraints = [
+        liberty.Constraint("D", "CLK", "setup_falling", {f"{edge}_constraint": [[(shift + 10 * row + column) * 1e-12 for column in range(3)]
+                                                                               for row in range(3)] for edge, shift in (("rise", 40), ("fall", 45))}),
+        liberty.Constraint("D", "CLK", "hold_falling", {f"{edge}_constraint": [[(shift + 10 * row + column) * 1e-12 for column in range(3)]
+                                                                              for row in range(3)] for edge, shift in (("rise", -20), ("fall", -25))}),
+        liberty.Constraint("CLK", "CLK", "min_pulse_width", {"rise_constraint": [[55e-12, 69e-12, 202e-12]]}),
+    ]
+    return liberty.LatchData("elvane_cmllat_2", ("D", "D_N"), ("CLK", "CLK_N"), LATCH_OUTPUTS, list(SLEWS), list(LOADS), arcs, energy,
+                             capacitance, leakage, list(CONSTRAINT_SLEWS), constraints, vbn_capacitance=52e-15)
+
+
+LATCH_AREAS = {**AREAS, "elvane_cmllat_2": 157.853}
+
+
+def written_with_latch(latch=None):
+    cells = [liberty.BiasData("elvane_bias", 8e-15, 690e-6), made_up_cell(), latch or made_up_latch()]
+    return liberty.write("typ_1p20V_27C", 1.2, 27, "tt", cells, LATCH_AREAS)
+
+
+@pytest.fixture(scope="module")
+def latch_library():
+    return liberty.read(written_with_latch())
+
+
+def latch_timing(library, pin, related, kind):
+    found = [group for group in library.one("cell", "elvane_cmllat_2").one("pin", pin).all("timing")
+             if group.attributes["related_pin"] == related and group.attributes["timing_type"] == kind]
+    assert len(found) == 1
+    return found[0]
+
+
+def test_latch_group(latch_library):
+    cell = latch_library.one("cell", "elvane_cmllat_2")
+    latch = cell.one("latch")
+    assert latch.names == ["IQ", "IQN"]
+    assert latch.attributes == {"data_in": "D", "enable": "CLK"}
+    assert cell.one("pin", "Q").attributes["function"] == "IQ"
+    assert cell.one("pin", "Q_N").attributes["function"] == "IQN"
+    assert cell.one("pin", "CLK").attributes["clock"] == "true"
+    assert "clock" not in cell.one("pin", "CLK_N").attributes
+    assert "clock" not in cell.one("pin", "D").attributes
+
+
+@pytest.mark.parametrize("pin, related, kind, sense", [
+    ("Q", "CLK", "rising_edge", "non_unate"), ("Q_N", "CLK", "rising_edge", "non_unate"),
+    ("Q", "D", "combinational", "positive_unate"), ("Q_N", "D", "combinational", "negative_unate"),
+])
+def test_latch_delay_arcs(latch_library, pin, related, kind, sense):
+    arc = next(arc for arc in made_up_latch().arcs if (arc.pin, arc.related) == (pin, related))
+    timing = latch_timing(latch_library, pin, related, kind)
+    assert timing.attributes["timing_sense"] == sense
+    for name in KINDS:
+        assert timing.one(name).names == ["grid_elvane_cmllat_2"]
+        assert rows(timing.one(name)) == near(arc.tables[name], 1e9)
+
+
+@pytest.mark.parametrize("kind", ["setup_falling", "hold_falling"])
+def test_latch_setup_and_hold(latch_library, kind):
+    check = next(check for check in made_up_latch().constraints if check.kind == kind)
+    timing = latch_timing(latch_library, "D", "CLK", kind)
+    assert "timing_sense" not in timing.attributes
+    for edge in ("rise", "fall"):
+        table = timing.one(f"{edge}_constraint")
+        assert table.names == ["constraint_elvane_cmllat_2"]
+        assert rows(table) == near(check.tables[f"{edge}_constraint"], 1e9)
+
+
+def test_latch_pulse_width(latch_library):
+    timing = latch_timing(latch_library, "CLK", "CLK", "min_pulse_width")
+    table = timing.one("rise_constraint")
+    assert table.names == ["pulse_elvane_cmllat_2"]
+    assert rows(table) == [pytest.approx([0.055, 0.069, 0.202])]
+    assert not timing.all("fall_constraint")
+
+
+def test_latch_constraint_templates(latch_library):
+    """Rows over the clock's slew and columns over the data's, both in ns."""
+    template = latch_library.one("lu_table_template", "constraint_elvane_cmllat_2")
+    assert template.attributes["variable_1"] == "related_pin_transition"
+    assert template.attributes["variable_2"] == "constrained_pin_transition"
+    for index in ("index_1", "index_2"):
+        assert rows(template, index) == [pytest.approx([0.01, 0.05, 0.25])]
+    pulse = latch_library.one("lu_table_template", "pulse_elvane_cmllat_2")
+    assert pulse.attributes["variable_1"] == "constrained_pin_transition"
+    assert "variable_2" not in pulse.attributes
+    assert rows(pulse, "index_1") == [pytest.approx([0.01, 0.05, 0.25])]
+    grid = latch_library.one("lu_table_template", "grid_elvane_cmllat_2")
+    assert rows(grid, "index_2") == [pytest.approx([1, 7, 50])]
+
+
+@pytest.mark.parametrize("output", ["Q", "Q_N"])
+@pytest.mark.parametrize("related", ["CLK", "D"])
+def test_latch_power(latch_library, output, related):
+    groups = [group for group in latch_library.one("cell", "elvane_cmllat_2").one("pin", output).all("internal_power")
+              if group.attributes["related_pin"] == related]
+    assert len(groups) == 1
+    for edge in ("rise", "fall"):
+        assert groups[0].one(f"{edge}_power").names == ["energy_elvane_cmllat_2"]
+        assert rows(groups[0].one(f"{edge}_power")) == near(made_up_latch().energy[(output, related, edge)], 1e15)
+
+
+def test_latch_pins_and_leakage(latch_library):
+    cell = latch_library.one("cell", "elvane_cmllat_2")
+    for pin, rise in (("D", 4.1), ("D_N", 4.2), ("CLK", 4.3), ("CLK_N", 4.4)):
+        attributes = cell.one("pin", pin).attributes
+        assert attributes["direction"] == "input"
+        assert [float(attributes[name]) for name in ("rise_capacitance", "fall_capacitance")] == pytest.approx([rise, rise + 0.01])
+    assert float(cell.one("pin", "VBN").attributes["capacitance"]) == pytest.approx(52)
+    when = {group.attributes["when"]: float(group.attributes["value"]) for group in cell.all("leakage_power")}
+    assert when["CLK & !CLK_N & !D & D_N & !Q & Q_N"] == pytest.approx(249.0)
+    assert when["!CLK & CLK_N & D & !D_N & Q & !Q_N"] == pytest.approx(249.5)
+    assert len(when) == 6
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(249.25)
+
+
+def without_group(lines, opening):
+    """The lines less the library-level group that starts with opening, up to its closing brace."""
+    start = lines.index(opening)
+    return lines[:start] + lines[lines.index("  }", start) + 1:]
+
+
+def test_latch_leaves_the_buffer_as_it_was():
+    """The file with the latch, less the latch's four templates and its cell, is the file without it."""
+    lines = written_with_latch().split("\n")
+    for opening in ("  lu_table_template (grid_elvane_cmllat_2) {", "  power_lut_template (energy_elvane_cmllat_2) {",
+                    "  lu_table_template (constraint_elvane_cmllat_2) {", "  lu_table_template (pulse_elvane_cmllat_2) {",
+                    "  cell (elvane_cmllat_2) {"):
+        lines = without_group(lines, opening)
+    assert lines == written().split("\n")
+
+
+def changed_latch(**changes):
+    return dataclasses.replace(made_up_latch(), **changes)
+
+
+def short_constraint(kind, rows_of):
+    latch = made_up_latch()
+    check = next(check for check in latch.constraints if check.kind == kind)
+    check.tables["rise_constraint"] = rows_of(check.tables["rise_constraint"])
+    return latch
+
+
+@pytest.mark.parametrize("latch, message", [
+    (changed_latch(constraint_slews=[10e-12, 250e-12]), "three or more"),
+    (changed_latch(constraint_slews=[50e-12, 10e-12, 250e-12]), "must rise"),
+    (short_constraint("setup_falling", lambda table: table[:-1]), "not a table over the constraint slews"),
+    (short_constraint("hold_falling", lambda table: [table[0], table[1][:-1], table[2]]), "not a table over the constraint slews"),
+    (short_constraint("min_pulse_width", lambda table: [table[0][:-1]]), "not a table over the constraint slews"),
+    (changed_latch(constraints=[liberty.Constraint("Q", "CLK", "setup_falling", made_up_latch().constraints[0].tables)]), "no input pin"),
+    (changed_latch(constraints=[liberty.Constraint("D", "CLK", "setup_rising", made_up_latch().constraints[0].tables)]), "cannot write"),
+    (changed_latch(leakage={}), "no standing power"),
+])
+def test_latch_writer_refuses(latch, message):
+    with pytest.raises(LibertyError, match=message):
+        written_with_latch(latch)
