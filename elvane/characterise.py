@@ -109,27 +109,32 @@ def measure(cell, netlist, folder, workers=None, others=None):
         return list(pool.map(one, conditions(cell)))
 
 
+def _csv(title, columns, rows, what):
+    """A comment line, the heading and one line a row, each figure to DIGITS digits."""
+    out = io.StringIO()
+    out.write(title + "\n")
+    writer = csv.writer(out, lineterminator="\n")
+    writer.writerow(columns)
+    for row in rows:
+        if missing := [column for column in columns if column not in row]:
+            raise CharacteriseError(f"{what} lacks {', '.join(missing)}")
+        writer.writerow([f"{row[c]:.{DIGITS}g}" if isinstance(row[c], float) else row[c] for c in columns])
+    return out.getvalue()
+
+
 def table(cell, rows):
     """The committed CSV text of a cell's rows."""
     if not rows:
         raise CharacteriseError(f"{cell}: no rows to write")
     _, figures = BENCHES[cell]
     columns = ["corner", "process", *(["res"] if cell in BEST_RESISTORS else []), "vdd", "temp", *figures]
-    out = io.StringIO()
     source = "the netlist of signoff extract"
     if cell in OTHERS:
         source = f"the netlists of signoff extract for {' and '.join((cell, *OTHERS[cell]))}"
     bench = BENCHES[cell][0]
     decks = bench if isinstance(bench, str) else " and ".join(bench)
-    out.write(f"# {cell} measured table, written by elvane/characterise.py from {decks} on {source}\n")
-    writer = csv.writer(out, lineterminator="\n")
-    writer.writerow(columns)
-    for row in rows:
-        missing = [column for column in columns if column not in row]
-        if missing:
-            raise CharacteriseError(f"{cell}: a row lacks {', '.join(missing)}")
-        writer.writerow([f"{row[c]:.{DIGITS}g}" if isinstance(row[c], float) else row[c] for c in columns])
-    return out.getvalue()
+    return _csv(f"# {cell} measured table, written by elvane/characterise.py from {decks} on {source}",
+                columns, rows, f"{cell}: a row")
 
 
 def own_resistors(row):
@@ -180,16 +185,8 @@ def kit_table(cell, rows):
         raise CharacteriseError(f"{cell}: no kit rows to write")
     other, bench, figures = KIT_BENCHES[cell]
     columns = ["corner", "process", "vdd", "temp", "slew_ps", *figures]
-    out = io.StringIO()
-    out.write(f"# {other} beside {cell}, written by elvane/characterise.py from {bench} on the kit's own netlist\n")
-    writer = csv.writer(out, lineterminator="\n")
-    writer.writerow(columns)
-    for row in rows:
-        missing = [column for column in columns if column not in row]
-        if missing:
-            raise CharacteriseError(f"{cell}: a kit row lacks {', '.join(missing)}")
-        writer.writerow([f"{row[c]:.{DIGITS}g}" if isinstance(row[c], float) else row[c] for c in columns])
-    return out.getvalue()
+    return _csv(f"# {other} beside {cell}, written by elvane/characterise.py from {bench} on the kit's own netlist",
+                columns, rows, f"{cell}: a kit row")
 
 
 def read_table(path):

@@ -1,5 +1,7 @@
 """The frame every row cell starts from, and its pin tracks."""
 
+import math
+
 import klayout.db as db
 
 from elvane import kit, slice
@@ -29,6 +31,13 @@ def landing(layer):
 
 def _rule_prefix(layer):
     return {"Cont": "Cnt", "Via1": "V1"}.get(layer, "Vn")
+
+
+def odd_sites(length, margin):
+    """The least odd number of sites that holds a band of devices `length` um long with
+    `margin` um beside it on each side, so that the cell has a pair of middle tracks."""
+    sites = math.ceil(round((length + 2 * margin) / slice.SITE_WIDTH, 6))
+    return sites + 1 - sites % 2
 
 
 class Row:

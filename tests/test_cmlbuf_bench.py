@@ -5,6 +5,7 @@ import numpy
 import pytest
 
 from elvane import modelcard, spice
+from wavefiles import crossings, waveforms
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "cmlbuf_2.sp"
@@ -22,21 +23,6 @@ def recorded_bench():
     anchor = "print delay_rise_ps delay_fall_ps delay_ps\n"
     assert text.count(anchor) == 1
     return text.replace(anchor, anchor + "wrdata chain.txt v(d) v(d_n) v(y) v(y_n)\n")
-
-
-def waveforms(path):
-    """time and each vector of a wrdata file, which repeats the time before every vector."""
-    table = numpy.loadtxt(path)
-    return table[:, 0], [table[:, column] for column in range(1, table.shape[1], 2)]
-
-
-def crossings(time, signal):
-    """Rising and falling zero crossings, each interpolated between its two samples."""
-    rising, falling = [], []
-    for k in numpy.nonzero(numpy.diff(signal > 0))[0]:
-        at = time[k] - signal[k] * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k])
-        (rising if signal[k + 1] > signal[k] else falling).append(at)
-    return rising, falling
 
 
 def delays_ps(time, incoming, outgoing):

@@ -5,6 +5,7 @@ import numpy
 import pytest
 
 from elvane import characterise, modelcard, spice
+from wavefiles import crossings, waveforms
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "cmllat_2.sp"
@@ -39,21 +40,6 @@ def grid_deck(frequencies):
         f"wrdata grid_{index} v(divider_clk) v(divider_clk_n) v(divider_q) v(divider_q_n)\n"
         for index, f in enumerate(frequencies))
     return f"{circuit}\n.control\ndc vreference_state -1 1 2\nwrdata grid_dc.txt v(reference_q) v(reference_q_n)\n{runs}.endc\n.end\n"
-
-
-def waveforms(path):
-    """time and each vector of a wrdata file, which repeats the time before every vector."""
-    table = numpy.loadtxt(path)
-    return table[:, 0], [table[:, column] for column in range(1, table.shape[1], 2)]
-
-
-def crossings(time, signal):
-    """Rising and falling zero crossings, each interpolated between its two samples."""
-    rising, falling = [], []
-    for k in numpy.nonzero(numpy.diff(signal > 0))[0]:
-        at = time[k] - signal[k] * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k])
-        (rising if signal[k + 1] > signal[k] else falling).append(at)
-    return rising, falling
 
 
 def divides(time, clock, output, frequency, full):

@@ -1,12 +1,10 @@
 """elvane_cmlbuf_2: an sg13_lv_nmos pair and its tail, rppd loads in the NWell, one row high."""
 
-import math
-
 import klayout.db as db
 
 from elvane import cdl, kit, slice
 from elvane.layout import Drawing, um
-from elvane.row import TIE_HEIGHT, Row, cut, landing, track_x
+from elvane.row import TIE_HEIGHT, Row, cut, landing, odd_sites, track_x
 
 NAME = "elvane_cmlbuf_2"
 
@@ -79,12 +77,8 @@ def draw(schematic):
     tail_pitch = round(tail.size("l") + 2 * kit.rule("Cnt.f") + kit.rule("Cnt.a"), 3)
     strip = 2 * pair_fingers * pair_pitch + tail_fingers * tail_pitch + column
 
-    # width: the devices in a line, an odd number of sites
-    margin = KIT_PSD_SIDE + kit.rule("pSD.d")
-    sites = math.ceil(round((strip + 2 * margin) / slice.SITE_WIDTH, 6))
-    sites += 1 - sites % 2
-
-    row = Row(NAME, sites)
+    # width: the devices in a line
+    row = Row(NAME, odd_sites(strip, KIT_PSD_SIDE + kit.rule("pSD.d")))
     drawing = row.drawing
     width = row.width
     left_track, right_track = row.centre_tracks()

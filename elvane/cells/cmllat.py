@@ -1,13 +1,11 @@
 """elvane_cmllat_2: track and hold pairs on a clock pair over one tail, rppd loads in the NWell, one row high."""
 
-import math
-
 import klayout.db as db
 
 from elvane import cdl, kit, slice
 from elvane.cells.cmlbuf import BIAS_LANDING, KIT_PSD_SIDE, POLY_BUS, STRAP, _extent, _resistor
 from elvane.layout import Drawing, um
-from elvane.row import TIE_HEIGHT, Row, cut, landing, track_x
+from elvane.row import TIE_HEIGHT, Row, cut, landing, odd_sites, track_x
 
 NAME = "elvane_cmllat_2"
 
@@ -134,12 +132,8 @@ def draw(schematic):
              for name, device in devices.items()}
     strip = round(sum(fingers[name] * pitch[name] for name in ORDER) + column, 3)
 
-    # width: the devices in a line, an odd number of sites for a pair of middle tracks
-    margin = KIT_PSD_SIDE + kit.rule("pSD.d")
-    sites = math.ceil(round((strip + 2 * margin) / slice.SITE_WIDTH, 6))
-    sites += 1 - sites % 2
-
-    row = Row(NAME, sites)
+    # width: the devices in a line
+    row = Row(NAME, odd_sites(strip, KIT_PSD_SIDE + kit.rule("pSD.d")))
     drawing = row.drawing
     width = row.width
 
