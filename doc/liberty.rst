@@ -83,13 +83,14 @@ Pulse width   CLK                min_pulse_width          rise_constraint, the h
 ============  =================  =======================  ===============================================
 
 The delay tables come from one deck a grid point. It makes eight edges: D rises and falls
-with CLK high, which gives the D arcs, and then twice the latch is closed, D is moved and CLK
-rises again, which makes Q rise and then fall on a clock edge. The four edges of the tables
-take the table's slew, and the others are quick 50 ps edges, each followed by 0.5 ns. signoff
-walks up to an edge with 2 ns between inputs, and on the extracted latch 2 ns here moved no
-delay by more than 0.3 ps and no slew by more than 0.4 ps. The grid is refined as the buffer's, on both arcs' figures. The
-time step is kept to 10 ps at most. Against 2 ps this moved no delay by more than 0.8 ps
-(0.6%) and no slew by more than 0.1 ps, and it halves the run time.
+with CLK high, which gives the D arcs, and then twice the latch is closed, D is moved and
+CLK rises again, which makes Q rise and then fall on a clock edge. The four edges of the
+tables take the table's slew, and the others are quick 50 ps edges, each followed by 0.5
+ns. signoff walks up to an edge with 2 ns between inputs, and on the extracted latch 2 ns
+here moved no delay by more than 0.3 ps and no slew by more than 0.4 ps. The grid is
+refined as the buffer's, on both arcs' figures. The time step is kept to 10 ps at most.
+Against 2 ps this moved no delay by more than 0.8 ps (0.6%) and no slew by more than 0.1
+ps, and it halves the run time.
 
 Internal energy, pin capacitance and leakage follow the buffer's definitions. The CLK arcs'
 energy comes from the clock's rising edge, on which the supplies give about 4 fJ less than
