@@ -4,7 +4,7 @@ import math
 
 import klayout.db as db
 
-from elvane import kit, slice
+from elvane import cdl, kit, slice
 from elvane.layout import Drawing, um
 
 # Ties under the rails, one contact in the middle of every site. The substrate tie's
@@ -115,3 +115,53 @@ class Row:
         number, datatype = kit.label_layer(metal)
         index = self.drawing.layout.layer(number, datatype)
         self.drawing.top.shapes(index).insert(db.Text(net, um(x), um(y)))
+
+
+# rppd loads
+
+def _rppd(drawing, load):
+    return drawing.layout.create_cell("rppd", "SG13_dev", {
+        "w": load.params["w"], "l": load.params["l"], "b": load.params.get("b", "0")})
+
+
+def _extent(drawing, variant, layer, transform):
+    box = variant.bbox_per_layer(drawing.layer(layer)).transformed(transform)
+    return box.to_dtype(drawing.layout.dbu)
+
+
+def _heads(drawing, variant, transform, name):
+    boxes = [shape.bbox().transformed(transform).to_dtype(drawing.layout.dbu)
+             for shape in variant.shapes(drawing.layer("Metal1")).each() if shape.is_box()]
+    if len(boxes) != 2:
+        raise RuntimeError(f"{name}: the rppd PCell has {len(boxes)} Metal1 heads, expected two")
+    return sorted(boxes, key=lambda box: box.left)
+
+
+def place_loads(row, load, lowest):
+    """Two rppd loads of the schematic's size along x in the NWell, one at each side keep-out,
+    Sal.d below the VDD tie. lowest is the top of whatever lies below them, which their SalBlock
+    keeps Sal.d from. Gives each load's two Metal1 heads, left to right, the left load first."""
+    name, drawing = row.drawing.name, row.drawing
+    probe = Drawing(name)
+    turn = db.Trans(1, False, 0, 0)
+    sample = _rppd(probe, load)
+    block = _extent(probe, sample, "EXTBlock", turn)
+    body = _extent(probe, sample, "PolyRes", turn)
+    salblock = _extent(probe, sample, "SalBlock", turn)
+    heads = _heads(probe, sample, turn, name)
+    tie_bottom = slice.RAILS["VDD"] - TIE_HEIGHT / 2
+    shift_y = round(tie_bottom - kit.rule("Sal.d") - salblock.top, 3)
+    if salblock.bottom + shift_y < lowest + kit.rule("Sal.d"):
+        raise cdl.SchematicError(f"{name}: loads of w = {load.params['w']} do not fit above the gate buses")
+    if body.bottom + shift_y < slice.NWELL_BOTTOM or block.top + shift_y > slice.ROW_HEIGHT - slice.EXTBLOCK_VDD_SPACE:
+        raise cdl.SchematicError(f"{name}: loads of w = {load.params['w']} do not fit in the NWell")
+    if 2 * (slice.EXTBLOCK_SIDE_SPACE + block.width()) + kit.rule("EXTB.b") > row.width:
+        raise cdl.SchematicError(f"{name}: loads of l = {load.params['l']} do not fit side by side")
+    variant = _rppd(drawing, load)
+    placed = []
+    for shift_x in (round(slice.EXTBLOCK_SIDE_SPACE - block.left, 3),
+                    round(row.width - slice.EXTBLOCK_SIDE_SPACE - block.right, 3)):
+        drawing.top.insert(db.CellInstArray(variant.cell_index(), db.Trans(1, False, um(shift_x), um(shift_y))))
+        placed.append([head.moved(shift_x, shift_y) for head in heads])
+    return placed
+

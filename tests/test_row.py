@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from elvane import build, kit, row, slice
+from elvane import build, cdl, kit, row, slice
 
 ROOT = Path(__file__).parents[1]
 DBU = 0.001
@@ -178,3 +178,24 @@ def test_even_sites_have_no_middle_pair():
     with pytest.raises(ValueError, match="middle line"):
         row.Row("elvane_frame", 4).centre_tracks()
     assert row.Row("elvane_frame", 5).centre_tracks() == (2, 3)
+
+
+# Loads
+
+def buffer_load():
+    return cdl.read(ROOT / "cells" / "elvane_cmlbuf_2" / "elvane_cmlbuf_2.cdl", "elvane_cmlbuf_2").device("XRL1")
+
+
+def test_loads_side_by_side_just_fit():
+    """The buffer's loads need 32 sites side by side; 31 is one too few."""
+    left, right = row.place_loads(row.Row("loads", 32), buffer_load(), 0.5)
+    assert left[0].left < left[1].left < right[0].left < right[1].left
+    with pytest.raises(cdl.SchematicError, match="do not fit side by side"):
+        row.place_loads(row.Row("loads", 31), buffer_load(), 0.5)
+
+
+def test_loads_above_whatever_lies_below():
+    """The loads' SalBlock lies Sal.d above y = 1.83 um, and 0.01 um either side of it decides."""
+    row.place_loads(row.Row("loads", 43), buffer_load(), 1.82)
+    with pytest.raises(cdl.SchematicError, match="do not fit above the gate buses"):
+        row.place_loads(row.Row("loads", 43), buffer_load(), 1.84)

@@ -1,10 +1,7 @@
 """elvane_cmlbuf_2: an sg13_lv_nmos pair and its tail, rppd loads in the NWell, one row high."""
 
-import klayout.db as db
-
 from elvane import cdl, kit, slice
-from elvane.layout import Drawing, um
-from elvane.row import TIE_HEIGHT, Row, cut, landing, odd_sites, track_x
+from elvane.row import TIE_HEIGHT, Row, cut, landing, odd_sites, place_loads, track_x
 
 NAME = "elvane_cmlbuf_2"
 
@@ -19,24 +16,6 @@ INPUT_PIN = (2.25, 3.30)
 BIAS_LANDING = 0.40
 # Kit cells' pSD reaches this far past a side edge, so our diffusion keeps pSD.d more.
 KIT_PSD_SIDE = round(slice.EXTBLOCK_SIDE_SPACE - kit.rule("EXTB.c"), 3)
-
-
-def _resistor(drawing, load):
-    return drawing.layout.create_cell("rppd", "SG13_dev", {
-        "w": load.params["w"], "l": load.params["l"], "b": load.params.get("b", "0")})
-
-
-def _extent(drawing, variant, layer, transform):
-    box = variant.bbox_per_layer(drawing.layer(layer)).transformed(transform)
-    return box.to_dtype(drawing.layout.dbu)
-
-
-def _heads(drawing, variant, transform):
-    boxes = [shape.bbox().transformed(transform).to_dtype(drawing.layout.dbu)
-             for shape in variant.shapes(drawing.layer("Metal1")).each() if shape.is_box()]
-    if len(boxes) != 2:
-        raise RuntimeError(f"{NAME}: the rppd PCell has {len(boxes)} Metal1 heads, expected two")
-    return sorted(boxes, key=lambda box: box.left)
 
 
 def _fingers(device):
@@ -101,30 +80,10 @@ def draw(schematic):
     tail_sources = tail_columns[1::2]
     tail_nodes = left_columns[::2] + tail_columns[2:-1:2] + right_columns[::2]
 
-    # loads in the NWell, Sal.d below the VDD tie, from the side keep-outs
-    probe = Drawing(NAME)
-    turn = db.Trans(1, False, 0, 0)
-    sample = _resistor(probe, loads[0])
-    block = _extent(probe, sample, "EXTBlock", turn)
-    body = _extent(probe, sample, "PolyRes", turn)
-    salblock = _extent(probe, sample, "SalBlock", turn)
-    heads = _heads(probe, sample, turn)
-    tie_bottom = slice.RAILS["VDD"] - TIE_HEIGHT / 2
-    shift_y = round(tie_bottom - kit.rule("Sal.d") - salblock.top, 3)
+    # loads in the NWell; the right one's outer head first, as the left one's
     bus_centre = activ_top + kit.rule("Gat.c") + POLY_BUS / 2
-    if salblock.bottom + shift_y < bus_centre + POLY_BUS / 2 + kit.rule("Sal.d"):
-        raise cdl.SchematicError(f"{NAME}: loads of w = {loads[0].params['w']} do not fit above the gate buses")
-    if body.bottom + shift_y < slice.NWELL_BOTTOM or block.top + shift_y > slice.ROW_HEIGHT - slice.EXTBLOCK_VDD_SPACE:
-        raise cdl.SchematicError(f"{NAME}: loads of w = {loads[0].params['w']} do not fit in the NWell")
-    if 2 * (slice.EXTBLOCK_SIDE_SPACE + block.width()) + kit.rule("EXTB.b") > width:
-        raise cdl.SchematicError(f"{NAME}: loads of l = {loads[0].params['l']} do not fit side by side")
-    variant = _resistor(drawing, loads[0])
-    load_heads = []
-    for shift_x in (round(slice.EXTBLOCK_SIDE_SPACE - block.left, 3),
-                    round(width - slice.EXTBLOCK_SIDE_SPACE - block.right, 3)):
-        drawing.top.insert(db.CellInstArray(variant.cell_index(), db.Trans(1, False, um(shift_x), um(shift_y))))
-        placed = [head.moved(shift_x, shift_y) for head in heads]
-        load_heads.append(placed if shift_x < width / 2 else placed[::-1])
+    left_heads, right_heads = place_loads(row, loads[0], bus_centre + POLY_BUS / 2)
+    load_heads = [left_heads, right_heads[::-1]]
     (left_output, left_supply), (right_output, right_supply) = load_heads
 
     # TAIL low and the drains high, each onto its Metal2 strap

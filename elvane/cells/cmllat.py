@@ -1,11 +1,8 @@
 """elvane_cmllat_2: track and hold pairs on a clock pair over one tail, rppd loads in the NWell, one row high."""
 
-import klayout.db as db
-
 from elvane import cdl, kit, slice
-from elvane.cells.cmlbuf import BIAS_LANDING, KIT_PSD_SIDE, POLY_BUS, STRAP, _extent, _resistor
-from elvane.layout import Drawing, um
-from elvane.row import TIE_HEIGHT, Row, cut, landing, odd_sites, track_x
+from elvane.cells.cmlbuf import BIAS_LANDING, KIT_PSD_SIDE, POLY_BUS, STRAP
+from elvane.row import TIE_HEIGHT, Row, cut, landing, odd_sites, place_loads, track_x
 
 NAME = "elvane_cmllat_2"
 
@@ -25,14 +22,6 @@ def _fingers(device):
     if "ng" not in device.params:
         raise cdl.SchematicError(f"{NAME}: {device.name} has no ng")
     return int(device.params["ng"])
-
-
-def _heads(drawing, variant, transform):
-    boxes = [shape.bbox().transformed(transform).to_dtype(drawing.layout.dbu)
-             for shape in variant.shapes(drawing.layer("Metal1")).each() if shape.is_box()]
-    if len(boxes) != 2:
-        raise RuntimeError(f"{NAME}: the rppd PCell has {len(boxes)} Metal1 heads, expected two")
-    return sorted(boxes, key=lambda box: box.left)
 
 
 def _channel(device, net):
@@ -166,27 +155,9 @@ def draw(schematic):
             if column_net.setdefault(x, placed) != placed:
                 raise cdl.SchematicError(f"{NAME}: a shared column at {x} um would join {column_net[x]} and {placed}")
 
-    # loads in the NWell, Sal.d below the VDD tie, from the side keep-outs
-    probe = Drawing(NAME)
-    turn = db.Trans(1, False, 0, 0)
-    sample = _resistor(probe, loads[0])
-    block = _extent(probe, sample, "EXTBlock", turn)
-    body = _extent(probe, sample, "PolyRes", turn)
-    salblock = _extent(probe, sample, "SalBlock", turn)
-    heads = _heads(probe, sample, turn)
+    # loads in the NWell
     bus_centre = activ_top + kit.rule("Gat.c") + POLY_BUS / 2
-    tie_bottom = slice.RAILS["VDD"] - TIE_HEIGHT / 2
-    shift_y = round(tie_bottom - kit.rule("Sal.d") - salblock.top, 3)
-    if salblock.bottom + shift_y < bus_centre + POLY_BUS / 2 + kit.rule("Sal.d"):
-        raise cdl.SchematicError(f"{NAME}: loads of w = {loads[0].params['w']} do not fit above the gate buses")
-    if body.bottom + shift_y < slice.NWELL_BOTTOM or block.top + shift_y > slice.ROW_HEIGHT - slice.EXTBLOCK_VDD_SPACE:
-        raise cdl.SchematicError(f"{NAME}: loads of w = {loads[0].params['w']} do not fit in the NWell")
-    variant = _resistor(drawing, loads[0])
-    placed_heads = []
-    for shift_x in (round(slice.EXTBLOCK_SIDE_SPACE - block.left, 3),
-                    round(width - slice.EXTBLOCK_SIDE_SPACE - block.right, 3)):
-        drawing.top.insert(db.CellInstArray(variant.cell_index(), db.Trans(1, False, um(shift_x), um(shift_y))))
-        placed_heads.append([head.moved(shift_x, shift_y) for head in heads])
+    placed_heads = place_loads(row, loads[0], bus_centre + POLY_BUS / 2)
     # Q on the left load's outer head, Q_N on the right load's inner head
     (q_head, left_supply), (qn_head, right_supply) = placed_heads
 
