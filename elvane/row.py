@@ -41,14 +41,15 @@ def odd_sites(length, margin):
 
 
 class Row:
-    """A row cell being drawn, started with its frame."""
+    """A row cell being drawn, one or two rows high, started with its frame."""
 
-    def __init__(self, name, sites):
+    def __init__(self, name, sites, rows=1):
         if sites < 1 or sites != int(sites):
             raise ValueError(f"{name}: a row cell is a whole number of sites wide, not {sites}")
         self.sites = int(sites)
         self.width = round(self.sites * slice.SITE_WIDTH, 3)
-        self.height = slice.ROW_HEIGHT
+        self.frame = slice.frame(rows, kit.rule("NW.d"))
+        self.height = self.frame.height
         self.drawing = Drawing(name)
 
         self.drawing.box("prBoundary", 0, 0, self.width, self.height, "boundary")
@@ -59,30 +60,31 @@ class Row:
 
     def _rails(self):
         half = slice.RAIL_WIDTH / 2
-        for net, y in slice.RAILS.items():
+        for net, y in self.frame.rails:
             self.drawing.pin(net, slice.RAIL_LAYER, 0, y - half, self.width, y + half)
 
     def _ties(self):
         half = TIE_HEIGHT / 2
         enclosure = kit.rule("pSD.c1")
-        for y in slice.RAILS.values():
+        for _, y in self.frame.rails:
             self.drawing.box("Activ", 0, y - half, self.width, y + half)
             for site in range(self.sites):
                 cut(self.drawing, "Cont", (site + 0.5) * slice.SITE_WIDTH, y)
 
-        # substrate tie under VSS; the tie under VDD is N+ in the NWell
-        y = slice.RAILS["VSS"]
-        self.drawing.box("pSD", -enclosure, y - half - enclosure, self.width + enclosure, y + half + enclosure)
+        # substrate ties under VSS; the tie under VDD is N+ in the NWell
+        for net, y in self.frame.rails:
+            if net == "VSS":
+                self.drawing.box("pSD", -enclosure, y - half - enclosure, self.width + enclosure, y + half + enclosure)
 
     def _nwell(self):
         side = slice.NWELL_SIDE_OVERHANG
-        self.drawing.box("NWell", -side, slice.NWELL_BOTTOM, self.width + side,
-                         self.height + slice.NWELL_TOP_OVERHANG)
+        bottom, top = self.frame.nwell
+        self.drawing.box("NWell", -side, bottom, self.width + side, top)
 
     def _bias_track(self):
         half = slice.BIAS_WIDTH / 2
-        self.drawing.pin(slice.BIAS_NET, slice.BIAS_LAYER, 0, slice.BIAS_CENTRE - half,
-                         self.width, slice.BIAS_CENTRE + half)
+        for centre in self.frame.bias_centres:
+            self.drawing.pin(slice.BIAS_NET, slice.BIAS_LAYER, 0, centre - half, self.width, centre + half)
 
     # Signal pins
 
@@ -137,11 +139,17 @@ def _heads(drawing, variant, transform, name):
     return sorted(boxes, key=lambda box: box.left)
 
 
-def place_loads(row, load, lowest):
-    """Two rppd loads of the schematic's size along x in the NWell, one at each side keep-out,
-    Sal.d below the VDD tie. lowest is the top of whatever lies below them, which their SalBlock
-    keeps Sal.d from. Gives each load's two Metal1 heads, left to right, the left load first."""
+def place_loads(row, load, lowest=None, highest=None):
+    """Two rppd loads of the schematic's size along x in the NWell, one at each side keep-out.
+    In a one-row cell they lie Sal.d below the VDD tie, and lowest is the top of whatever lies
+    below them. In a two-row cell they lie Sal.d above the middle VDD tie, and highest is the
+    bottom of whatever lies above them. Their SalBlock keeps Sal.d from either. Gives each load's
+    two Metal1 heads, left to right, the left load first."""
     name, drawing = row.drawing.name, row.drawing
+    if (lowest is None) == (highest is None):
+        raise ValueError(f"{name}: give the loads a lowest or a highest edge, not both")
+    if (highest is not None) != (row.frame.rows == 2):
+        raise ValueError(f"{name}: loads lie below the VDD tie in a one-row cell and above it in a two-row cell")
     probe = Drawing(name)
     turn = db.Trans(1, False, 0, 0)
     sample = _rppd(probe, load)
@@ -149,11 +157,20 @@ def place_loads(row, load, lowest):
     body = _extent(probe, sample, "PolyRes", turn)
     salblock = _extent(probe, sample, "SalBlock", turn)
     heads = _heads(probe, sample, turn, name)
-    tie_bottom = slice.RAILS["VDD"] - TIE_HEIGHT / 2
-    shift_y = round(tie_bottom - kit.rule("Sal.d") - salblock.top, 3)
-    if salblock.bottom + shift_y < lowest + kit.rule("Sal.d"):
-        raise cdl.SchematicError(f"{name}: loads of w = {load.params['w']} do not fit above the gate buses")
-    if body.bottom + shift_y < slice.NWELL_BOTTOM or block.top + shift_y > slice.ROW_HEIGHT - slice.EXTBLOCK_VDD_SPACE:
+    vdd = slice.RAILS["VDD"]
+    if highest is None:
+        shift_y = round(vdd - TIE_HEIGHT / 2 - kit.rule("Sal.d") - salblock.top, 3)
+        fits = salblock.bottom + shift_y >= lowest + kit.rule("Sal.d")
+        limit = vdd - slice.EXTBLOCK_VDD_SPACE
+    else:
+        shift_y = round(vdd + TIE_HEIGHT / 2 + kit.rule("Sal.d") - salblock.bottom, 3)
+        fits = salblock.top + shift_y <= highest - kit.rule("Sal.d")
+        limit = row.frame.extblock_band[1]
+    if not fits:
+        where = "above" if highest is None else "below"
+        raise cdl.SchematicError(f"{name}: loads of w = {load.params['w']} do not fit {where} the gate buses")
+    well_bottom, well_top = row.frame.nwell
+    if body.bottom + shift_y < well_bottom or body.top + shift_y > well_top or block.top + shift_y > limit:
         raise cdl.SchematicError(f"{name}: loads of w = {load.params['w']} do not fit in the NWell")
     if 2 * (slice.EXTBLOCK_SIDE_SPACE + block.width()) + kit.rule("EXTB.b") > row.width:
         raise cdl.SchematicError(f"{name}: loads of l = {load.params['l']} do not fit side by side")
@@ -164,4 +181,3 @@ def place_loads(row, load, lowest):
         drawing.top.insert(db.CellInstArray(variant.cell_index(), db.Trans(1, False, um(shift_x), um(shift_y))))
         placed.append([head.moved(shift_x, shift_y) for head in heads])
     return placed
-

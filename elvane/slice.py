@@ -44,6 +44,42 @@ BIAS_WIDTH = 0.30
 # tracks at 1.68 and 2.10, so the track takes both of them from the router.
 BIAS_CENTRE = ROW_HEIGHT / 2
 
+
+# A cell two rows high is a flipped pair of kit rows: VSS on both outer edges, VDD on the
+# shared middle rail, one NWell around it and a bias track on each row's middle line.
+# Every figure is the one-row figure mirrored about the middle rail.
+@dataclass(frozen=True)
+class Frame:
+    rows: int
+    height: float
+    rails: tuple                  # (net, y) from the bottom
+    nwell: tuple                  # (bottom, top)
+    bias_centres: tuple
+    nplus_bands: tuple            # (low, high) of y where N+ Activ may lie, away from the side edges
+    nplus_side_bands: tuple       # the same within SIDE_KEEPOUT of a side edge
+    extblock_band: tuple          # (low, high) of y where EXTBlock may lie
+
+
+def frame(rows=1, nwell_gap=0.31):
+    """The frame of a cell one or two rows high. nwell_gap is NW.d, which the caller reads from the kit."""
+    if rows == 1:
+        return Frame(1, ROW_HEIGHT, (("VSS", 0.0), ("VDD", ROW_HEIGHT)), (NWELL_BOTTOM, ROW_HEIGHT + NWELL_TOP_OVERHANG),
+                     (BIAS_CENTRE,), ((0.0, round(NWELL_BOTTOM - nwell_gap, 3)),), ((0.0, NPLUS_ACTIV_TOP),),
+                     (EXTBLOCK_VSS_SPACE, round(ROW_HEIGHT - EXTBLOCK_VDD_SPACE, 3)))
+    if rows == 2:
+        height = round(2 * ROW_HEIGHT, 3)
+
+        def mirrored(y):
+            return round(height - y, 3)
+
+        inner = round(NWELL_BOTTOM - nwell_gap, 3)
+        return Frame(2, height, (("VSS", 0.0), ("VDD", ROW_HEIGHT), ("VSS", height)),
+                     (NWELL_BOTTOM, mirrored(NWELL_BOTTOM)), (BIAS_CENTRE, mirrored(BIAS_CENTRE)),
+                     ((0.0, inner), (mirrored(inner), height)), ((0.0, NPLUS_ACTIV_TOP), (mirrored(NPLUS_ACTIV_TOP), height)),
+                     (EXTBLOCK_VSS_SPACE, mirrored(EXTBLOCK_VSS_SPACE)))
+    raise ValueError(f"a cell is one or two rows high, not {rows}")
+
+
 # Signal pins on the kit's routing grid (tech LEF PITCH, OFFSET 0)
 SIGNAL_PIN_LAYERS = ("Metal1", "Metal2")
 TRACK_PITCH = {"Metal1": 0.42, "Metal2": 0.48}
@@ -151,22 +187,24 @@ def kit_largest_overhang(field, names=KIT_NEIGHBOURS, kit=pdk.KIT):
 
 # Where the slice lets a layer go near the side edges
 
-def nplus_activ_area(width, kit=pdk.KIT):
-    # Away from the edges only our own NWell limits N+ Activ, by NW.d below its bottom.
+def nplus_activ_area(width, kit=pdk.KIT, rows=1):
+    # Away from the edges only our own NWell limits N+ Activ, by NW.d from its edge.
     dbu = pdk.stdcell_layout(kit).dbu
-    inner_top = NWELL_BOTTOM - pdk.rule("NW.d", kit)
-    boxes = [
-        db.DBox(0, 0, SIDE_KEEPOUT, NPLUS_ACTIV_TOP),
-        db.DBox(SIDE_KEEPOUT, 0, width - SIDE_KEEPOUT, inner_top),
-        db.DBox(width - SIDE_KEEPOUT, 0, width, NPLUS_ACTIV_TOP),
-    ]
+    plan = frame(rows, pdk.rule("NW.d", kit))
+    boxes = []
+    for (low, high), (side_low, side_high) in zip(plan.nplus_bands, plan.nplus_side_bands):
+        boxes += [
+            db.DBox(0, side_low, SIDE_KEEPOUT, side_high),
+            db.DBox(SIDE_KEEPOUT, low, width - SIDE_KEEPOUT, high),
+            db.DBox(width - SIDE_KEEPOUT, side_low, width, side_high),
+        ]
     return db.Region([box.to_itype(dbu) for box in boxes]).merged()
 
 
-def extblock_area(width, kit=pdk.KIT):
+def extblock_area(width, kit=pdk.KIT, rows=1):
     dbu = pdk.stdcell_layout(kit).dbu
-    return db.Region(db.DBox(EXTBLOCK_SIDE_SPACE, EXTBLOCK_VSS_SPACE, width - EXTBLOCK_SIDE_SPACE,
-                             ROW_HEIGHT - EXTBLOCK_VDD_SPACE).to_itype(dbu))
+    low, high = frame(rows).extblock_band
+    return db.Region(db.DBox(EXTBLOCK_SIDE_SPACE, low, width - EXTBLOCK_SIDE_SPACE, high).to_itype(dbu))
 
 
 def _nearest(area, neighbours, dbu, reach):

@@ -55,12 +55,19 @@ def labels(drawn):
     return found
 
 
-# frame of every row cell
+# frame of every row cell, one or two rows high
+
+def frame_of(drawn):
+    height = region(drawn, "prBoundary", "boundary").bbox().height() * DBU
+    rows = round(height / slice.ROW_HEIGHT)
+    assert height == pytest.approx(rows * slice.ROW_HEIGHT)
+    return slice.frame(rows)
+
 
 def test_whole_sites(cell):
     outline = region(cell, "prBoundary", "boundary").bbox()
     assert (outline.left, outline.bottom) == (0, 0)
-    assert outline.height() * DBU == pytest.approx(slice.ROW_HEIGHT)
+    assert frame_of(cell).rows in (1, 2)
     sites = width_of(cell) / slice.SITE_WIDTH
     assert sites == pytest.approx(round(sites))
 
@@ -70,7 +77,7 @@ def test_rails(cell):
     half = slice.RAIL_WIDTH / 2
     metal = region(cell, slice.RAIL_LAYER)
     pins = region(cell, slice.RAIL_LAYER, "pin")
-    for y in slice.RAILS.values():
+    for _, y in frame_of(cell).rails:
         rail = box(0, y - half, width, y + half)
         assert (rail - metal).is_empty()
         assert (rail - pins).is_empty()
@@ -79,27 +86,33 @@ def test_rails(cell):
 def test_nwell(cell):
     width = width_of(cell)
     side = slice.NWELL_SIDE_OVERHANG
-    well = box(-side, slice.NWELL_BOTTOM, width + side, slice.ROW_HEIGHT + slice.NWELL_TOP_OVERHANG)
+    bottom, top = frame_of(cell).nwell
+    well = box(-side, bottom, width + side, top)
     assert (region(cell, "NWell") ^ well).is_empty()
 
 
-def test_bias_track(cell):
+def test_bias_tracks(cell):
     width = width_of(cell)
     half = slice.BIAS_WIDTH / 2
-    track = box(0, slice.BIAS_CENTRE - half, width, slice.BIAS_CENTRE + half)
-    # inner Metal3 trunks of the bias cell stay apart from the track
-    assert (region(cell, slice.BIAS_LAYER).interacting(track) ^ track).is_empty()
-    assert (region(cell, slice.BIAS_LAYER, "pin") ^ track).is_empty()
+    plan = frame_of(cell)
+    pins = region(cell, slice.BIAS_LAYER, "pin")
+    for centre in plan.bias_centres:
+        track = box(0, centre - half, width, centre + half)
+        # inner Metal3 of the bias cell and the latch stays apart from the track
+        assert (region(cell, slice.BIAS_LAYER).interacting(track) ^ track).is_empty()
+        assert ((pins & track) ^ track).is_empty()
+    assert pins.count() == len(plan.bias_centres)
     assert labels(cell)[slice.BIAS_NET][0] == (slice.BIAS_LAYER, "text")
 
 
 def test_keepouts(cell):
     width = width_of(cell)
+    rows = frame_of(cell).rows
     extblock = region(cell, "EXTBlock")
     assert not extblock.is_empty()
-    assert (extblock - slice.extblock_area(width)).is_empty()
+    assert (extblock - slice.extblock_area(width, rows=rows)).is_empty()
     nplus = region(cell, "Activ") - region(cell, "pSD") - region(cell, "NWell")
-    assert (nplus - slice.nplus_activ_area(width)).is_empty()
+    assert (nplus - slice.nplus_activ_area(width, rows=rows)).is_empty()
 
 
 # the buffer
@@ -180,6 +193,34 @@ def test_even_sites_have_no_middle_pair():
     assert row.Row("elvane_frame", 5).centre_tracks() == (2, 3)
 
 
+def test_frame_is_one_or_two_rows():
+    with pytest.raises(ValueError, match="one or two rows"):
+        row.Row("elvane_frame", 5, rows=3)
+    with pytest.raises(ValueError, match="one or two rows"):
+        slice.frame(0)
+
+
+def test_two_rows_mirror_one_about_the_middle_rail():
+    one, two = slice.frame(1), slice.frame(2)
+    middle = slice.ROW_HEIGHT
+    assert two.height == pytest.approx(2 * middle)
+    assert [net for net, _ in two.rails] == ["VSS", "VDD", "VSS"]
+    assert two.nwell == pytest.approx((one.nwell[0], 2 * middle - one.nwell[0]))
+    assert two.bias_centres == pytest.approx((one.bias_centres[0], 2 * middle - one.bias_centres[0]))
+    assert two.nplus_bands[1][0] == pytest.approx(2 * middle - one.nplus_bands[0][1])
+    assert two.nplus_side_bands[1][0] == pytest.approx(2 * middle - one.nplus_side_bands[0][1])
+    assert two.extblock_band == pytest.approx((one.extblock_band[0], 2 * middle - one.extblock_band[0]))
+
+
+def test_two_row_frame_draws_both_tracks_and_three_rails():
+    frame = row.Row("elvane_frame", 7, rows=2)
+    drawing = frame.drawing
+    tracks = db.Region(drawing.top.begin_shapes_rec(drawing.layer(slice.BIAS_LAYER, "pin"))).merged()
+    rails = db.Region(drawing.top.begin_shapes_rec(drawing.layer(slice.RAIL_LAYER, "pin"))).merged()
+    assert tracks.count() == 2 and rails.count() == 3
+    assert [round(box.center().y * DBU, 3) for box in sorted((p.bbox() for p in tracks.each()), key=lambda b: b.bottom)] == [1.89, 5.67]
+
+
 # Loads
 
 def buffer_load():
@@ -199,3 +240,21 @@ def test_loads_above_whatever_lies_below():
     row.place_loads(row.Row("loads", 43), buffer_load(), 1.82)
     with pytest.raises(cdl.SchematicError, match="do not fit above the gate buses"):
         row.place_loads(row.Row("loads", 43), buffer_load(), 1.84)
+
+
+def test_loads_below_whatever_lies_above_in_two_rows():
+    """In two rows the SalBlock ends 1.40 um above its bottom, Sal.d above the VDD tie at 3.93 um,
+    so whatever lies above must start Sal.d higher, at 5.73 um; 0.01 um either side decides."""
+    left, right = row.place_loads(row.Row("loads", 43, rows=2), buffer_load(), highest=5.74)
+    assert min(head.bottom for head in left + right) > slice.ROW_HEIGHT
+    with pytest.raises(cdl.SchematicError, match="do not fit below the gate buses"):
+        row.place_loads(row.Row("loads", 43, rows=2), buffer_load(), highest=5.72)
+
+
+def test_loads_take_the_side_that_fits_the_frame():
+    with pytest.raises(ValueError, match="one-row cell"):
+        row.place_loads(row.Row("loads", 43), buffer_load(), highest=5.74)
+    with pytest.raises(ValueError, match="one-row cell"):
+        row.place_loads(row.Row("loads", 43, rows=2), buffer_load(), 1.82)
+    with pytest.raises(ValueError, match="not both"):
+        row.place_loads(row.Row("loads", 43, rows=2), buffer_load(), 1.82, 5.74)
