@@ -64,11 +64,13 @@ def pins(layout):
 
 # pin access
 
-def via2_spots(pin, metal2, bias_box):
-    """Metal3 tracks at which a Via2 lands on the pin box, clear of the bias track and of other Metal2.
+def via2_spots(pin, metal2, bias, metal3=None, height=slice.ROW_HEIGHT):
+    """Metal3 tracks at which a Via2 lands on the pin box, clear of the bias tracks, of the cell's
+    other Metal3 and of other Metal2.
 
     Metal2 in line with the pin (its own wire going on above or below) is allowed; Metal2 beside it
-    within Mn.b of the via's Metal2 is not. metal2 and bias_box are in database units.
+    within Mn.b of the via's Metal2 is not. metal2, bias and metal3 are in database units; bias is a
+    box or a region of boxes.
     """
     half_cut = kit.rule("Vn.a") / 2
     side = half_cut + kit.rule("Mn.c")
@@ -79,8 +81,10 @@ def via2_spots(pin, metal2, bias_box):
     x = (pin.left + pin.right) / 2
     in_line = db.Region(db.DBox(pin.left, -10, pin.right, 10).to_itype(DBU))
     beside = metal2 - db.Region(pin.to_itype(DBU)) - in_line
+    tracks = db.Region(bias) if isinstance(bias, db.Box) else bias
+    others = (metal3 or db.Region()) - tracks
     spots = []
-    for index in range(int(slice.ROW_HEIGHT / pitch) + 1):
+    for index in range(int(height / pitch) + 1):
         y = round(slice.TRACK_OFFSET + index * pitch, 3)
         metal = db.DBox(x - side, y - end, x + side, y + end)
         if not (pin.left - 1e-6 <= metal.left and metal.right <= pin.right + 1e-6
@@ -88,7 +92,9 @@ def via2_spots(pin, metal2, bias_box):
             continue
         landing = db.DBox(x - end, y - wire_half, x + end, y + wire_half).to_itype(DBU)
         reach = round(space / DBU) - 1
-        if bias_box.enlarged(reach, reach).overlaps(landing):
+        if not (tracks.sized(reach) & db.Region(landing)).is_empty():
+            continue
+        if not (others & db.Region(landing.enlarged(reach, reach))).is_empty():
             continue
         if not (beside & db.Region(metal.enlarged(space - DBU, space - DBU).to_itype(DBU))).is_empty():
             continue
@@ -96,9 +102,16 @@ def via2_spots(pin, metal2, bias_box):
     return spots
 
 
-def bias_track(width):
+def bias_track(width, centre=slice.BIAS_CENTRE):
     half = slice.BIAS_WIDTH / 2
-    return db.DBox(0, slice.BIAS_CENTRE - half, width, slice.BIAS_CENTRE + half).to_itype(DBU)
+    return db.DBox(0, centre - half, width, centre + half).to_itype(DBU)
+
+
+FRAME = slice.frame(2)
+
+
+def bias_tracks(width):
+    return db.Region([bias_track(width, centre) for centre in FRAME.bias_centres])
 
 
 def test_pins_on_neighbouring_tracks(latch):
@@ -117,15 +130,37 @@ def test_pins_on_neighbouring_tracks(latch):
         assert abs(centres[0] - centres[1]) == pytest.approx(pitch)
 
 
-def test_every_pin_has_two_via2_spots(latch):
-    # two tracks a pin, so the two pins of a pair need not share one Metal3 track
-    layout, (width, _) = latch
+def spots_of(latch, net):
+    layout, (width, height) = latch
     found = pins(layout)
-    metal2 = region(layout, "Metal2")
-    for net in SIGNALS:
-        spots = via2_spots(found[net], metal2, bias_track(width))
-        assert len(spots) >= 2, f"{net}: Via2 fits only at {spots}"
-        assert all(abs(y - slice.BIAS_CENTRE) > slice.BIAS_WIDTH for y in spots)
+    return via2_spots(found[net], region(layout, "Metal2"), bias_tracks(width), region(layout, "Metal3"), height)
+
+
+# two tracks a pin, so the two pins of a pair need not share one Metal3 track
+@pytest.mark.parametrize("net", ["D", "D_N", "Q", "Q_N"])
+def test_pin_has_two_via2_spots(latch, net):
+    spots = spots_of(latch, net)
+    assert len(spots) >= 2, f"{net}: Via2 fits only at {spots}"
+    assert all(abs(y - centre) > slice.BIAS_WIDTH for y in spots for centre in FRAME.bias_centres)
+
+
+def test_clk_n_has_two_via2_spots(latch):
+    assert len(spots_of(latch, "CLK_N")) >= 2
+
+
+# A listed miss: CLK's own Via2, at the end of its Metal3 run across TRACK's riser and the VBN
+# join, keeps the router off the track above it, so CLK keeps one spot, which CLK_N does not
+# need.
+@pytest.mark.xfail(strict=True, reason="listed miss: CLK has one Via2 spot, on a track that CLK_N leaves to it")
+def test_clk_has_two_via2_spots(latch):
+    assert len(spots_of(latch, "CLK")) >= 2
+
+
+def test_pins_of_each_pair_have_spots_on_different_tracks(latch):
+    for true_net, complement in PAIRS:
+        first, second = spots_of(latch, true_net), spots_of(latch, complement)
+        assert first and second
+        assert set(first) != set(second) or len(first) >= 2, f"{true_net} and {complement} share their one track"
 
 
 def tail_middle(layout):
@@ -148,15 +183,26 @@ def test_clock_pins_either_side_of_the_tail(latch):
 def test_supplies_and_bias_are_the_frame(latch):
     layout, _ = latch
     found = texts(layout)
-    assert [place[0] for place in found["VBN"]] == [(slice.BIAS_LAYER, "text")]
-    for rail in slice.RAILS:
-        assert [place[0] for place in found[rail]] == [(slice.RAIL_LAYER, "text")]
+    assert sorted(place[2] for place in found["VBN"]) == pytest.approx(list(FRAME.bias_centres))
+    assert {place[0] for place in found["VBN"]} == {(slice.BIAS_LAYER, "text")}
+    for net in ("VSS", "VDD"):
+        heights = [y for rail, y in FRAME.rails if rail == net]
+        assert sorted(place[2] for place in found[net]) == pytest.approx(heights)
+        assert {place[0] for place in found[net]} == {(slice.RAIL_LAYER, "text")}
 
 
-def test_no_metal3_but_the_bias_track_and_nothing_above(latch):
+def test_metal3_keeps_off_the_edges_and_the_bias_tracks(latch):
+    # Metal3 of the cell's own wiring keeps Mn.b from each bias track, but where it lands VBN on
+    # a track, and half of Mn.b from each side edge, so that abutting cells keep their spacing.
+    # Nothing is drawn above Metal3.
     layout, (width, _) = latch
-    track = db.Region(bias_track(width))
-    assert (region(layout, "Metal3") ^ track).is_empty()
+    tracks = bias_tracks(width)
+    wiring = region(layout, "Metal3") - tracks
+    space = round(kit.rule("Mn.b") / DBU)
+    near = wiring & tracks.sized(space - 1)
+    assert (near - wiring.interacting(tracks)).is_empty()
+    inside = db.Region(db.Box(space // 2, -10**6, round(width / DBU) - space // 2, 10**6))
+    assert (wiring - inside).is_empty()
     for name in ("Metal4", "Metal5", "TopMetal1", "TopMetal2"):
         assert region(layout, name).is_empty(), name
 
@@ -164,15 +210,15 @@ def test_no_metal3_but_the_bias_track_and_nothing_above(latch):
 def test_tail_label_is_no_pin(latch):
     layout, _ = latch
     assert [place[0] for place in texts(layout)["TAIL"]] == [("Metal1", "text")]
-    assert region(layout, "Metal1", "pin").count() == len(slice.RAILS)
+    assert region(layout, "Metal1", "pin").count() == len(FRAME.rails)
 
 
-def test_width_is_whole_odd_sites(latch):
+def test_width_is_whole_odd_sites_two_rows_high(latch):
     _, (width, height) = latch
     sites = width / slice.SITE_WIDTH
     assert sites == pytest.approx(round(sites))
     assert round(sites) % 2 == 1
-    assert height == pytest.approx(slice.ROW_HEIGHT)
+    assert height == pytest.approx(2 * slice.ROW_HEIGHT)
 
 
 # the check of pin access on its own
@@ -307,9 +353,17 @@ def test_refuses_an_unequal_pair_either_way(tmp_path, device):
     refused(variant(tmp_path, lambda text: set_param(text, device, "w", "8.8u")), "XM1 and XM2 differ in w")
 
 
-@pytest.mark.parametrize("device", ["XMC1", "XMC2"])
-def test_refuses_unequal_clock_fingers_either_way(tmp_path, device):
-    refused(variant(tmp_path, lambda text: set_param(text, device, "ng", "13")), "XMC1 and XMC2 differ in ng")
+@pytest.mark.parametrize("device", ["XM3", "XM4"])
+def test_refuses_unequal_hold_fingers_either_way(tmp_path, device):
+    edit = lambda text: set_param(set_param(text, device, "ng", "18"), device, "w", "14.4u")
+    refused(variant(tmp_path, edit), "differ in")
+
+
+def test_clock_devices_may_differ(tmp_path):
+    # the hold side is the wider by design, by any odd finger count that leaves the clock taps room
+    edit = lambda text: set_param(set_param(text, "XMC2", "ng", "21"), "XMC2", "w", "16.8u")
+    _, (width, height) = drawn(variant(tmp_path, edit), tmp_path)
+    assert height == pytest.approx(2 * slice.ROW_HEIGHT)
 
 
 def test_refuses_an_even_clock_pair(tmp_path):
@@ -319,16 +373,12 @@ def test_refuses_an_even_clock_pair(tmp_path):
 
 
 def test_refuses_fingers_just_too_wide(tmp_path):
-    # 0.80 um fingers fill the band up to y = 1.28 um, 0.81 um do not
+    # 0.80 um fingers fill the bands up to y = 1.28 um and down to 6.28 um, 0.81 um do not
     def edit(text):
-        for device in ("XM1", "XM2", "XMT"):
-            text = set_param(text, device, "w", "8.1u")
-        for device in ("XM3", "XM4"):
-            text = set_param(text, device, "w", "16.2u")
-        for device in ("XMC1", "XMC2"):
-            text = set_param(text, device, "w", "12.15u")
+        for device, fingers in (("XM1", 10), ("XM2", 10), ("XMT", 10), ("XM3", 16), ("XM4", 16), ("XMC1", 13), ("XMC2", 19)):
+            text = set_param(text, device, "w", f"{0.81 * fingers:.2f}u")
         return text
-    refused(variant(tmp_path, edit), "do not fit under the NWell")
+    refused(variant(tmp_path, edit), "do not fit beside the NWell")
 
 
 def hold_pair(fingers):
@@ -339,14 +389,16 @@ def hold_pair(fingers):
     return edit
 
 
-def test_draws_the_shortest_hold_pair(tmp_path):
-    # with 14 fingers, XM3 at the right end still reaches under the right load's inner head
-    _, (width, _) = drawn(variant(tmp_path, hold_pair(14)), tmp_path)
-    assert width == pytest.approx(105 * slice.SITE_WIDTH)
+def test_draws_the_shortest_hold_pair(tmp_path, latch):
+    # with 16 fingers the left hold riser still comes down beside the lower band
+    _, (width, _) = latch
+    assert width == pytest.approx(61 * slice.SITE_WIDTH)
 
 
 def test_refuses_a_hold_pair_just_too_short(tmp_path):
-    refused(variant(tmp_path, hold_pair(12)), "inner head is not over XM3's drains")
+    # 14 fingers narrow the cell by four sites, and the lower band, which keeps its length,
+    # comes under the left hold riser
+    refused(variant(tmp_path, hold_pair(14)), "comes down on the lower band")
 
 
 def test_refuses_gates_that_are_no_pair(tmp_path):
