@@ -28,6 +28,12 @@ SOURCES := $(wildcard elvane/cells/*.py) $(addprefix elvane/,__init__.py build.p
 
 export OMP_NUM_THREADS := 1
 
+# Independent steps run side by side, a make job for each core this process may use. Each ngspice
+# run first takes one of the build's core slots in build/.cores (elvane/cores.py), so the tables,
+# Liberty and the tests together never run more of them than there are cores.
+CORES := $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
+MAKEFLAGS += -j$(CORES)
+
 .PHONY: all cells extract views lef tables liberty specify datasheets pictures commit-views test pytest signoff clean
 .SECONDEXPANSION:
 
@@ -77,6 +83,9 @@ build/tables/%.csv: build/extracted/%.spice benches/*.sp elvane/characterise.py 
 build/tables/elvane_cmlbuf_2.csv: build/extracted/elvane_bias.spice
 build/tables/elvane_bias.csv: build/extracted/elvane_cmlbuf_2.spice
 build/tables/elvane_cmllat_2.csv: build/extracted/elvane_bias.spice build/extracted/elvane_cmlbuf_2.spice
+
+# the latch's divider is searched in Python, in a session of libchar's
+build/tables/elvane_cmllat_2.csv: elvane/divider.py elvane/libchar.py
 
 build/tables/elvane_cmllat_2_kit.csv: build/tables/elvane_cmllat_2.csv benches/kit_dlhq_1.sp elvane/characterise.py elvane/spice.py $(VENV)/.done
 	$(PY) -m elvane.characterise build/extracted build/tables elvane_cmllat_2 --kit

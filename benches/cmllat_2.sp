@@ -82,6 +82,8 @@ let q_hold_high = v(q)[16]
 let q_n_hold_high = v(q_n)[16]
 let q_moved_high = v(q)[32]
 let q_n_moved_high = v(q_n)[32]
+set q_moved_high = "$&q_moved_high"
+set q_n_moved_high = "$&q_n_moved_high"
 
 * Swing, the least of Q and Q_N over the transparent state, the hold state and the hold state with
 * D moved against it
@@ -165,6 +167,49 @@ if (vecmin(delays) le 0) or (delay_ps ge 300) or (d_q_ps ge 300)
   echo "No delay: the output crossings do not follow the clock and data edges"
 else
   print clk_q_rise_ps clk_q_fall_ps delay_ps d_q_rise_ps d_q_fall_ps d_q_ps
+end
+
+* CLK to each single output, as Liberty times it: from the clock's differential crossing to the
+* output's crossing of the middle of its settled levels before and after the edge. Q rises and Q_N
+* falls on the first clock edge, and the other way on the second. Crossings are found on
+* neighbouring samples without meas, whose failure on a dead cell would void signoff's run.
+let count = length(time)
+let later = time[1, count - 1]
+let earlier = time[0, count - 2]
+set single_nodes = ( q q_n q q_n )
+set single_starts = ( $&clock_rise_1 $&clock_rise_1 $&clock_rise_2 $&clock_rise_2 )
+set single_before = ( $q_moved_low $q_n_moved_low $q_moved_high $q_n_moved_high )
+set single_after = ( $q_track_high $q_n_track_high $q_track_low $q_n_track_low )
+let singles = vector(4)
+set single = 1
+repeat 4
+  let middle = ($single_before[$single] + $single_after[$single]) / 2
+  let toward = 2 * ($single_after[$single] gt $single_before[$single]) - 1
+  let past_now = toward * (v($single_nodes[$single])[1, count - 1] - middle)
+  let past_before = toward * (v($single_nodes[$single])[0, count - 2] - middle)
+  let crossing = (past_before lt 0) and (past_now ge 0) and (later gt $single_starts[$single])
+  let at = vecmin(later + (1 - crossing))
+  * a missing crossing leaves a delay of zero, which gives no figure below
+  let index = $single - 1
+  if at lt 1
+    let chosen = (later eq at) * length(later)
+    let at_before = mean(earlier * chosen)
+    let value_now = mean(past_now * chosen)
+    let value_before = mean(past_before * chosen)
+    let singles[index] = 1e12 * (at_before - value_before * (at - at_before) / (value_now - value_before) - $single_starts[$single])
+  end
+  let next = $single + 1
+  set single = "$&next"
+end
+let clk_q_q_rise_ps = singles[0]
+let clk_q_q_n_fall_ps = singles[1]
+let clk_q_q_fall_ps = singles[2]
+let clk_q_q_n_rise_ps = singles[3]
+let clk_q_ps = vecmax(singles)
+if (vecmin(singles) le 0) or (clk_q_ps ge 300)
+  echo "No clk_q_ps: the single outputs' crossings do not follow the clock edges"
+else
+  print clk_q_q_rise_ps clk_q_q_n_fall_ps clk_q_q_fall_ps clk_q_q_n_rise_ps clk_q_ps
 end
 
 * CLK slew at the latch, 20% to 80% of its settled swing on the rising edge

@@ -12,7 +12,7 @@ import os
 import sys
 from pathlib import Path
 
-from elvane import kit, spice
+from elvane import divider, kit, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -22,12 +22,15 @@ BENCHES = {
     "elvane_cmlbuf_2": ("benches/cmlbuf_2.sp", ("swing_mv", "itail_ua", "vtail_v", "delay_ps", "fmax_ghz")),
     "elvane_bias": ("benches/bias.sp", ("itail_ua", "start_us", "vbn_v", "overshoot_pct")),
     "elvane_cmllat_2": (("benches/cmllat_2.sp", "benches/cmllat_2_divider.sp"),
-                        ("swing_mv", "swing_max_mv", "itail_ua", "vtail_v", "tail_keep_pct", "delay_ps", "d_q_ps",
+                        ("swing_mv", "swing_max_mv", "itail_ua", "vtail_v", "tail_keep_pct", "clk_q_ps", "d_q_ps",
                          "fmax_ghz", "clk_slew_ps")),
 }
 
 # A cell's bench is one deck or several, each run in its own folder at every condition. The
 # latch's divider has a deck of its own, because signoff's swing row needs none of it.
+
+# decks that Python drives in place of a batch run, by a function with spice.run's first four arguments
+DRIVERS = {"benches/cmllat_2_divider.sp": divider.measure}
 
 # cells whose bench holds other cells too, whose netlists come from the same folder
 OTHERS = {
@@ -92,7 +95,8 @@ def measure(cell, netlist, folder, workers=None, others=None):
         run_folder = folder / f"{name}{f'_res_{res}' if res else ''}_{temp}C"
         values = {}
         for deck in decks:
-            found = spice.run(ROOT / deck, netlists, corner, run_folder / Path(deck).stem if len(decks) > 1 else run_folder)
+            run = DRIVERS.get(deck, spice.run)
+            found = run(ROOT / deck, netlists, corner, run_folder / Path(deck).stem if len(decks) > 1 else run_folder)
             if twice := sorted(set(found) & set(values)):
                 raise CharacteriseError(f"{cell}: {', '.join(twice)} printed by more than one deck")
             values |= found

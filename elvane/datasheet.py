@@ -44,9 +44,11 @@ SUMMARIES = {
         "device XMC1 gives the tail to the track pair (XM1, XM2), which steers it between two 1.5 kohm "
         "rppd loads, so Q follows D with a 300 mV single-ended swing below VDD. When CLK falls, XMC2 "
         "moves the tail to the cross-coupled hold pair (XM3, XM4), which keeps the level that Q had. "
-        "The clock levels are CML levels, as the data's, with no level shift. The tail takes its gate "
-        "from the VBN track. It is a row cell on CoreSite with the kit's rails and the VBN track on "
-        "Metal3 across its whole width."
+        "The clock levels are CML levels, as the data's, with no level shift, and the hold-side clock "
+        "device is the wider, so that the tail node stays high while the cell holds. The tail takes "
+        "its gate from the VBN track. It is a row cell two CoreSite rows high, a flipped pair of rows "
+        "around a shared VDD rail, with the VBN track on Metal3 on each row's middle line across its "
+        "whole width."
     ),
 }
 
@@ -60,6 +62,7 @@ HEADINGS = {
     "itail_ua": "Tail (uA)",
     "vtail_v": "Tail node (V)",
     "delay_ps": "Delay (ps)",
+    "clk_q_ps": "CLK to Q (ps)",
     "fmax_ghz": "Toggle rate (GHz)",
     "start_us": "Start-up (us)",
     "vbn_v": "VBN (V)",
@@ -71,7 +74,7 @@ HEADINGS = {
 
 # headings that differ for one cell
 CELL_HEADINGS = {
-    "elvane_cmllat_2": {"delay_ps": "CLK to Q (ps)", "fmax_ghz": "Divider (GHz)"},
+    "elvane_cmllat_2": {"fmax_ghz": "Divider (GHz)"},
 }
 
 # how a cell's figures are taken, where the heading alone does not say
@@ -82,12 +85,14 @@ NOTES = {
         "largest over the same states. Tail is the largest settled tail "
         "current. The tail node and the current that the tail keeps are taken at the data crossing while "
         "transparent, where the tail node sits lowest, the current as a share of the settled transparent "
-        "one, which the replica in elvane_bias stands for. CLK to Q is the larger of the "
-        "rising and falling output edges after CLK rises with D already moved, D to Q the larger of the "
-        "two while transparent, both at differential crossings. CLK slew is the 20% to 80% time of the "
-        "rising clock at the latch, which comes through an elvane_cmlbuf_2. The divider column is the "
-        "highest clock at which a divide-by-two made of two latches still toggles at half the clock "
-        "with 90% of the latch's DC differential swing."
+        "one, which the replica in elvane_bias stands for. CLK to Q is taken after CLK rises with D "
+        "already moved, from the clock's differential crossing to the crossing of Q or Q_N through the "
+        "middle of its own settled levels, the slowest of both outputs and both output edges, as the "
+        "Liberty files time it. D to Q is the larger of the two output edges while transparent, at "
+        "differential crossings. CLK slew is the 20% to 80% time of the rising clock at the latch, which "
+        "comes through an elvane_cmlbuf_2. The divider column is the highest clock at which a "
+        "divide-by-two made of two latches toggles at half the clock, with a differential swing of at "
+        "least half of the latch's settled DC swing once a clock period."
     ),
 }
 
@@ -256,7 +261,8 @@ def kit_section(cell, rows, kit_table, lef_path, kit_lef=None, limits_path=LIMIT
            f"The bench {bench} simulates it on the kit's own netlist at each corner and temperature of the "
            "measured table, with straight input edges whose 20% to 80% time is the CLK slew that our latch "
            f"sees in its own bench. Its GATE to Q delay is taken at 50% of VDD, driving the D input of a "
-           f"second {other}, and our CLK to Q at the differential crossings, driving one elvane_cmlbuf_2. "
+           f"second {other}, and our CLK to Q at the middle of each output's own settled levels, the slower "
+           "output, driving one elvane_cmlbuf_2. "
            "Standing power is VDD times the supply current in the worst of the settled states (transparent "
            "with D high and low, and holding either level with D agreeing and with D moved). Ours is the "
            "tail current, which flows all the time, and the kit cell's is leakage.", "",
@@ -270,7 +276,7 @@ def kit_section(cell, rows, kit_table, lef_path, kit_lef=None, limits_path=LIMIT
         if key not in own:
             raise DatasheetError(f"{kit_table}: {key[0]} at {key[1]:g} C has no row of {cell} on the corner's own resistors")
         ours = own[key]
-        body.append([row["corner"], f"{row['temp']:g}", f"{row['slew_ps']:.4g}", f"{ours['delay_ps']:.4g}",
+        body.append([row["corner"], f"{row['temp']:g}", f"{row['slew_ps']:.4g}", f"{ours['clk_q_ps']:.4g}",
                      f"{row['gate_q_ps']:.4g}", f"{ours['itail_ua'] * row['vdd']:.4g}", f"{row['standing_nw']:.4g}"])
     headings = ["Corner", "Temp (C)", "CLK slew (ps)", "CLK to Q (ps)", f"{other} GATE to Q (ps)", "Standing (uW)",
                 f"{other} standing (nW)"]

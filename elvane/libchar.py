@@ -5,6 +5,7 @@ python -m elvane.libchar EXTRACTED OUTDIR [-j JOBS]
 
 import argparse
 import concurrent.futures
+import contextlib
 import dataclasses
 import math
 import os
@@ -16,7 +17,7 @@ from pathlib import Path
 
 import numpy
 
-from elvane import liberty, spice
+from elvane import cores, liberty, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -734,8 +735,13 @@ def start_nodes(cell, netlists, corner_name, folder, start, load):
     path = folder / "start.txt"
     if not path.is_file():
         raise CharacteriseError(f"the operating point wrote no {path}")
+    return read_nodesets(path)
+
+
+def read_nodesets(path):
+    """.nodeset lines of every node in a file that ngspice's wrnodev wrote."""
     lines = []
-    for line in path.read_text(errors="replace").split("\n"):
+    for line in Path(path).read_text(errors="replace").split("\n"):
         if not line.strip() or line.startswith("*"):
             continue
         match = re.fullmatch(r"\.ic v\(([^()\s]+)\) = (\S+)", line.strip())
@@ -757,11 +763,14 @@ class Waves:
 
 def read_waves(path, names, end):
     """The waveforms that wrdata wrote (one time column and names' columns), refusing a missing,
-    short or garbled file."""
+    short or garbled file. Lines on top that begin with # are skipped."""
     path = Path(path)
     if not path.is_file():
         raise CharacteriseError(f"no waveform file {path}")
     lines = path.read_text(errors="replace").split("\n")
+    # a note on top, as test cases that we generate carry
+    while len(lines) > 1 and lines[0].startswith("#"):
+        lines = lines[1:]
     header = lines[0].split()
     if header != ["time", *(f"v({name.lower()})" for name in names)]:
         raise CharacteriseError(f"{path}: the columns are {' '.join(header) or 'missing'}, not time and {', '.join(names)}")
@@ -865,9 +874,19 @@ class Session:
         self.corner, self.folder, self.count = corner, Path(folder), 0
         path = spice.prepare(deck, netlists, corner, folder)
         environment = os.environ | {"PDK": spice.KIT, "OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(path.parent)}
+
+        # the session holds its core until it closes
+        self.slot = contextlib.ExitStack()
+        held = self.slot.enter_context(cores.slot())
         self.log = (self.folder / "run.log").open("w")
-        self.process = subprocess.Popen([executable, "-p", path.name], cwd=path.parent, env=environment, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+        try:
+            self.process = subprocess.Popen([executable, "-p", path.name], cwd=path.parent, env=environment, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
+                                            pass_fds=(held,))
+        except OSError:
+            self.log.close()
+            self.slot.close()
+            raise
         try:
             self.ask(["set wr_singlescale", "set wr_vecnames"])
         except spice.SpiceError:
@@ -890,6 +909,7 @@ class Session:
             self.log.write(self.process.stdout.read())
             self.process.wait()
         self.log.close()
+        self.slot.close()
 
     def ask(self, commands):
         """Run the commands and return what ngspice printed, refusing an error or an early end."""
@@ -921,11 +941,16 @@ class Session:
         commands = [f"alter @v{pin.lower()}[pwl] = [ {_pwl_text(shape)} ]" for pin, shape in points.items()]
         commands += [f"tran 0.5p {_number(end)} 0 {_number(SEARCH_STEP)}", f"wrdata {stem}.txt {' '.join(f'v({name.lower()})' for name in names)}",
                      "destroy all"]
+        self.analyse(commands)
+        return read_waves(self.folder / f"{stem}.txt", names, end)
+
+    def analyse(self, commands):
+        """ask, refusing commands that run no analysis or one at another temperature than the corner's."""
         text = self.ask(commands)
         temperatures = spice.temperatures_of(text)
         if not temperatures or any(abs(value - self.corner.temp) > 1e-3 for value in temperatures):
-            raise spice.SpiceError(f"the transient ran at {temperatures or 'no temperature'}, not the corner's {self.corner.temp:g} C; see {self.folder}")
-        return read_waves(self.folder / f"{stem}.txt", names, end)
+            raise spice.SpiceError(f"the analysis ran at {temperatures or 'no temperature'}, not the corner's {self.corner.temp:g} C; see {self.folder}")
+        return text
 
 
 def search_value(cell, netlists, corner_name, folder, search, load, nodesets=(), simulator=Session):

@@ -8,6 +8,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from elvane import cores
 from elvane import kit as pdk
 
 KIT = "ihp-sg13g2"
@@ -223,7 +224,9 @@ def run(deck, netlist, corner, folder, figures=(), params=None, program="ngspice
         raise SpiceError(f"{program} is not on the PATH")
     path = prepare(deck, netlist, corner, folder, params)
     environment = os.environ | {"PDK": KIT, "OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(path.parent)}
-    done = subprocess.run([executable, "-b", path.name], cwd=path.parent, env=environment, capture_output=True, text=True, errors="replace")
+    with cores.slot() as held:
+        done = subprocess.run([executable, "-b", path.name], cwd=path.parent, env=environment, capture_output=True, text=True,
+                              errors="replace", pass_fds=(held,))
     (path.parent / "run.log").write_text(done.stdout)
     (path.parent / "run.err").write_text(done.stderr)
 

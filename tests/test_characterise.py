@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from elvane import characterise, modelcard, spice
+from elvane import characterise, divider, modelcard, spice
 from elvane.characterise import CharacteriseError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -157,7 +157,8 @@ LATCH_TABLE = Path(__file__).parent / "cases" / "datasheet" / "elvane_cmllat_2.c
 def test_latch_bench():
     assert characterise.BENCHES["elvane_cmllat_2"] == (
         ("benches/cmllat_2.sp", "benches/cmllat_2_divider.sp"),
-        ("swing_mv", "swing_max_mv", "itail_ua", "vtail_v", "tail_keep_pct", "delay_ps", "d_q_ps", "fmax_ghz", "clk_slew_ps"))
+        ("swing_mv", "swing_max_mv", "itail_ua", "vtail_v", "tail_keep_pct", "clk_q_ps", "d_q_ps", "fmax_ghz", "clk_slew_ps"))
+    assert characterise.DRIVERS["benches/cmllat_2_divider.sp"] is divider.measure
     assert characterise.others_of("elvane_cmllat_2", "build/extracted/elvane_cmllat_2.spice") == [
         Path("build/extracted/elvane_bias.spice"), Path("build/extracted/elvane_cmlbuf_2.spice")]
     assert len(characterise.conditions("elvane_cmllat_2")) == 12

@@ -9,7 +9,6 @@ from wavefiles import crossings, waveforms
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "cmllat_2.sp"
-DIVIDER = ROOT / "benches" / "cmllat_2_divider.sp"
 KIT_BENCH = ROOT / "benches" / "kit_dlhq_1.sp"
 LATCH = ROOT / "cells" / "elvane_cmllat_2" / "elvane_cmllat_2.cdl"
 BIAS = ROOT / "cells" / "elvane_bias" / "elvane_bias.cdl"
@@ -18,43 +17,24 @@ CASES = Path(__file__).parent / "cases" / "cmllat"
 STANDIN = [CASES / "first_order_latch.cdl", CASES / "first_order_buffer.cdl",
            Path(__file__).parent / "cases" / "cmlbuf" / "quiet_bias.cdl"]
 TYPICAL = spice.corner("typ_1p20V_27C")
+SINGLES = ("clk_q_q_rise_ps", "clk_q_q_n_fall_ps", "clk_q_q_fall_ps", "clk_q_q_n_rise_ps")
 FIGURES = ("swing_mv", "swing_max_mv", "track_swing_mv", "hold_swing_mv", "itail_ua", "vtail_v", "tail_keep_pct",
-           "clk_q_rise_ps", "clk_q_fall_ps", "delay_ps", "d_q_rise_ps", "d_q_fall_ps", "d_q_ps", "clk_slew_ps")
+           "clk_q_rise_ps", "clk_q_fall_ps", "delay_ps", "d_q_rise_ps", "d_q_fall_ps", "d_q_ps", *SINGLES, "clk_q_ps",
+           "clk_slew_ps")
 DELAY_PRINT = "print clk_q_rise_ps clk_q_fall_ps delay_ps d_q_rise_ps d_q_fall_ps d_q_ps\n"
+SWEEPS = ("dc vphase 0 4 0.0625\n", "dc vphase 5 7 0.0625\n")
 
 
 def recorded_bench():
-    """The bench, with the delay run's waveforms written out for a second look at its crossings."""
+    """The bench, with the delay run's waveforms and both DC sweeps' outputs written out for a second
+    look at its crossings and levels."""
     text = BENCH.read_text()
     assert text.count(DELAY_PRINT) == 1
-    return text.replace(DELAY_PRINT, DELAY_PRINT + "wrdata latch.txt v(clk) v(clk_n) v(d) v(d_n) v(q) v(q_n)\n")
-
-
-def grid_deck(frequencies):
-    """The divider deck's circuit, with the DC levels of its reference latch and the divider's runs at
-    fixed frequencies written out in place of its measurements."""
-    circuit = DIVIDER.read_text().split("\n.control\n")[0]
-    runs = "".join(
-        f"alter @vdivider_state[pulse] = [ 1 -1 0 10p 10p {1 / f / 2 - 10e-12:.6e} {1 / f:.6e} ]\n"
-        f"tran {1 / f / 100:.6e} {7.5 / f:.6e} 0 {1 / f / 100:.6e}\n"
-        f"wrdata grid_{index} v(divider_clk) v(divider_clk_n) v(divider_q) v(divider_q_n)\n"
-        for index, f in enumerate(frequencies))
-    return f"{circuit}\n.control\ndc vreference_state -1 1 2\nwrdata grid_dc.txt v(reference_q) v(reference_q_n)\n{runs}.endc\n.end\n"
-
-
-def divides(time, clock, output, frequency, full):
-    """The bench's toggle criterion, with the crossings and samples interpolated here: the output where
-    the clock rises in each period-long window from 2.5 periods on must alternate in sign, each sample
-    differing from the one before by at least 90% of the DC differential swing."""
-    period = 1 / frequency
-    rising, _ = crossings(time, clock)
-    samples = []
-    for window in range(2, 7):
-        inside = [at for at in rising if (window + 0.5) * period <= at < (window + 1.5) * period]
-        if not inside:
-            return False
-        samples.append(numpy.interp(inside[0], time, output))
-    return all(now * before < 0 and abs(now - before) >= 0.9 * full for before, now in zip(samples, samples[1:]))
+    text = text.replace(DELAY_PRINT, DELAY_PRINT + "wrdata latch.txt v(clk) v(clk_n) v(d) v(d_n) v(q) v(q_n)\n")
+    for index, sweep in enumerate(SWEEPS):
+        assert text.count(sweep) == 1
+        text = text.replace(sweep, sweep + f"wrdata sweep_{index}.txt v(q) v(q_n)\n")
+    return text
 
 
 @pytest.fixture(scope="module")
@@ -101,6 +81,32 @@ def test_delays_against_python_crossings(typical):
     assert values["d_q_fall_ps"] == pytest.approx(1e12 * (output_falling[1] - data_falling[1]), abs=0.2)
 
 
+def test_single_output_delays_against_python_crossings(typical):
+    """Each output's crossing of the middle of its levels from the DC sweeps, 16 points a phase: before
+    the first clock edge the held low with D moved (phase 4), after it the transparent high (phase 5),
+    before the second the held high with D moved (phase 7) and after it the transparent low (phase 2).
+    The latch settles slowly, so levels taken from the run itself, 300 ps after each edge, would not be
+    its settled ones."""
+    values, folder = typical
+    time, (clk, clk_n, _, _, q, q_n) = waveforms(folder / "latch.txt")
+    _, low_sweep = waveforms(folder / "sweep_0.txt")
+    _, high_sweep = waveforms(folder / "sweep_1.txt")
+    clock_rising, _ = crossings(time, clk - clk_n)
+    assert len(clock_rising) == 2
+    found = {}
+    for index, (name, volts) in enumerate((("q", q), ("q_n", q_n))):
+        edges = ((clock_rising[0], low_sweep[index][64], high_sweep[index][0]),
+                 (clock_rising[1], high_sweep[index][32], low_sweep[index][32]))
+        for start, before, after in edges:
+            rising, falling = crossings(time, volts - (before + after) / 2)
+            edge = "rise" if after > before else "fall"
+            found[f"clk_q_{name}_{edge}_ps"] = 1e12 * (min(at for at in (rising if edge == "rise" else falling) if at > start) - start)
+    assert set(found) == set(SINGLES)
+    for name, delay in found.items():
+        assert values[name] == pytest.approx(delay, abs=0.2)
+    assert values["clk_q_ps"] == max(values[name] for name in SINGLES)
+
+
 def test_clock_slew_against_python(typical):
     """20% to 80% of the settled clock swing on its first rising edge, the levels read before the edge."""
     values, folder = typical
@@ -111,22 +117,6 @@ def test_clock_slew_against_python(typical):
     edge = slice(start, numpy.searchsorted(time, 1100e-12))
     at = [numpy.interp(low + share * (high - low), clock[edge], time[edge]) for share in (0.2, 0.8)]
     assert values["clk_slew_ps"] == pytest.approx(1e12 * (at[1] - at[0]), abs=0.5)
-
-
-def test_toggle_rate_against_a_fixed_grid(tmp_path):
-    """The bisection's last step is 1.9% wide, so 3% below the deck's fmax the divider must still divide
-    with 90% of the latch's DC swing and 6% above it must not, judged here from the waveforms."""
-    values = spice.run(DIVIDER, [LATCH, BIAS, BUFFER], TYPICAL, tmp_path / "search", figures=("fmax_ghz",))
-    fmax = values["fmax_ghz"] * 1e9
-    grid = [0.97 * fmax, 1.06 * fmax]
-    spice.run(grid_deck(grid), [LATCH, BIAS, BUFFER], TYPICAL, tmp_path)
-    _, (q, q_n) = waveforms(tmp_path / "grid_dc.txt")
-    full = (q[1] - q_n[1]) - (q[0] - q_n[0])
-    outcome = []
-    for index, frequency in enumerate(grid):
-        time, (clk, clk_n, q, q_n) = waveforms(tmp_path / f"grid_{index}")
-        outcome.append(divides(time, clk - clk_n, q - q_n, frequency, full))
-    assert outcome == [True, False]
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -143,10 +133,6 @@ def test_latch_missing_from_the_netlists_fails(tmp_path):
 
 def standin(tmp_path, figures=(), **params):
     return spice.run(recorded_bench(), STANDIN, TYPICAL, tmp_path, figures=figures, params=params)
-
-
-def standin_divider(tmp_path, figures=(), **params):
-    return spice.run(DIVIDER, STANDIN, TYPICAL, tmp_path, figures=figures, params=params)
 
 
 def crossing_delay(tau, start, end, share):
@@ -172,6 +158,34 @@ def test_standin_smaller_swing_and_larger_delay(tmp_path, params, smaller):
         assert values[f"d_q_{edge}_ps"] == pytest.approx(hand, abs=2)
     assert values["delay_ps"] == pytest.approx(max(rise, fall), abs=2)
     assert values["d_q_ps"] == pytest.approx(max(rise, fall), abs=2)
+
+
+def single_delay(tau, shape, rising):
+    """Time for a stand-in output to cross the middle of its swing, its state raised to shape moving
+    from 0 to 1 (rising) or from 1 to 0 with the time constant tau."""
+    share = 0.5 ** (1 / shape)
+    return tau * (-math.log(1 - share) if rising else -math.log(share))
+
+
+@pytest.mark.parametrize("params, slowest", [
+    ({"shape_q": 2, "rise_tau": "30p", "fall_tau": "30p"}, "clk_q_q_rise_ps"),
+    ({"shape_q_n": 2, "rise_tau": "30p", "fall_tau": "30p"}, "clk_q_q_n_fall_ps"),
+    ({"shape_q": 2, "rise_tau": "20p", "fall_tau": "60p"}, "clk_q_q_n_rise_ps"),
+    ({"shape_q_n": 2, "rise_tau": "20p", "fall_tau": "60p"}, "clk_q_q_fall_ps"),
+])
+def test_standin_slowest_single_output(tmp_path, params, slowest):
+    """The stand-in's Q and Q_N cross their middles at different states when their shapes differ, so
+    each of the four single delays can be made the slowest. Q rises and Q_N falls with rise_tau on the
+    first clock edge, and the other way with fall_tau on the second."""
+    values = standin(tmp_path, **params)
+    rise_tau, fall_tau = (float(params[key][:-1]) for key in ("rise_tau", "fall_tau"))
+    shape_q, shape_q_n = params.get("shape_q", 1), params.get("shape_q_n", 1)
+    hand = {"clk_q_q_rise_ps": single_delay(rise_tau, shape_q, True), "clk_q_q_n_fall_ps": single_delay(rise_tau, shape_q_n, True),
+            "clk_q_q_fall_ps": single_delay(fall_tau, shape_q, False), "clk_q_q_n_rise_ps": single_delay(fall_tau, shape_q_n, False)}
+    assert max(hand, key=hand.get) == slowest
+    for name, delay in hand.items():
+        assert values[name] == pytest.approx(delay, abs=2)
+    assert values["clk_q_ps"] == values[slowest]
 
 
 @pytest.mark.parametrize("scale, least", [(0.95, "hold_swing_mv"), (1.05, "track_swing_mv")])
@@ -212,54 +226,15 @@ def test_standin_tail_share_of_the_larger_transparent_state(tmp_path, low, high)
 def test_standin_that_does_not_hold(tmp_path):
     """A latch that stays transparent while CLK is low takes the moved D: its hold swing comes out
     negative, and its output moves on the D edge before the clock edge, which gets no delay. Its
-    comparator is soft, as in every stand-in run, because a sharp one stalls ngspice in a divider's loop."""
+    comparator is soft, as in every stand-in run, because a sharp one stalls ngspice in a divider's loop.
+    Neither does it give a single output's delay."""
     values = standin(tmp_path, hold=0, sharpness=0.1)
     assert values["hold_swing_mv"] < -250
     assert values["swing_mv"] == values["hold_swing_mv"]
-    assert not {"delay_ps", "clk_q_rise_ps", "d_q_ps"} & set(values)
-    assert "No delay: the output crossings do not follow the clock and data edges" in (tmp_path / "run.log").read_text()
-
-
-def test_standin_toggle_rate(tmp_path):
-    """Each latch moves for half a clock period towards its target, so the divider's samples settle at
-    tanh(T / 4 tau) of the swing, and the 90% point is 1 / (4 atanh(0.9) tau), 6.79 GHz at 25 ps. The
-    bench gives the passing end of a 1.9% step."""
-    values = standin_divider(tmp_path, rise_tau="25p", fall_tau="25p")
-    hand = 1 / (4 * math.atanh(0.9) * 25e-12) / 1e9
-    assert hand / 1.02 <= values["fmax_ghz"] <= hand
-
-
-@pytest.mark.parametrize("params, bound, message", [
-    ({"rise_tau": "2p", "fall_tau": "2p"}, "fmax_above_ghz", "still divides with 90% of its swing at the upper bound of 32 GHz"),
-    ({"hold_scale": 0.89}, "fmax_below_ghz", "does not divide with 90% of its swing at the lower bound of 0.25 GHz"),
-])
-def test_standin_toggle_rate_outside_the_search(tmp_path, params, bound, message):
-    """The bound that the divider passed is printed under its own name, and fmax_ghz not at all, so the
-    characteriser stops. The stand-in samples the divider just after its latch closes, so a hold level
-    of 89% of the swing misses the 90% mark at every rate."""
-    values = standin_divider(tmp_path / "plain", **params)
-    assert "fmax_ghz" not in values
-    assert values[bound] == {"fmax_above_ghz": 32, "fmax_below_ghz": 0.25}[bound]
-    assert message in (tmp_path / "plain" / "run.log").read_text()
-    with pytest.raises(spice.SpiceError, match="no figure fmax_ghz"):
-        standin_divider(tmp_path / "asked", figures=("fmax_ghz",), **params)
-
-
-def test_standin_just_above_the_mark(tmp_path):
-    """With a hold level of 91% the divider's samples reach 0.91 tanh(T / 4 tau) of the swing, which is
-    90% at 1 / (4 tau atanh(0.9 / 0.91)), 3.2 GHz at 30 ps."""
-    values = standin_divider(tmp_path, hold_scale=0.91)
-    hand = 1 / (4 * math.atanh(0.9 / 0.91) * 30e-12) / 1e9
-    assert hand / 1.02 <= values["fmax_ghz"] <= hand
-
-
-def test_standin_just_inside_the_search(tmp_path):
-    """tanh(1 / (4 x 32 GHz x tau)) is 0.9 at tau = 5.31 ps, and 0.88 at 5.6 ps, which must be found.
-    The clock buffer's time constant drops to 3 ps, because at 30 ps its output takes longer than the
-    two settling periods to centre at these rates."""
-    values = standin_divider(tmp_path, rise_tau="5.6p", fall_tau="5.6p", buffer_tau="3p")
-    hand = 1 / (4 * math.atanh(0.9) * 5.6e-12) / 1e9
-    assert hand / 1.02 <= values["fmax_ghz"] <= hand < 32
+    assert not {"delay_ps", "clk_q_rise_ps", "d_q_ps", "clk_q_ps"} & set(values)
+    log = (tmp_path / "run.log").read_text()
+    assert "No delay: the output crossings do not follow the clock and data edges" in log
+    assert "No clk_q_ps: the single outputs' crossings do not follow the clock edges" in log
 
 
 # The kit's latch
