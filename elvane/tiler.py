@@ -223,8 +223,6 @@ def parse_block(data):
                 raise TilerError(f"{place} site is {site}, below 0")
             entries.append(Entry(_typed(entry["instance"], str, f"{place} instance"),
                                  _typed(entry["cell"], str, f"{place} cell"), site))
-        if not entries:
-            raise TilerError(f"{where} holds no cell")
         rows.append(Row(_typed(row["flip"], bool, f"{where} flip"), tuple(entries)))
     if not rows:
         raise TilerError("block description has no row")
@@ -310,6 +308,7 @@ class Floorplan:
     placed: tuple
     pins: tuple
     spine: Spine | None = None
+    sites: tuple = ()             # per row, (first site, end site, instance) of each cell standing in it
 
 
 def _pin_x(placed, pin):
@@ -328,6 +327,24 @@ def _snap(x, pitch, offset=0):
     return offset + round((x - offset) / pitch) * pitch
 
 
+def _rows_high(block, number, entry, macro, row_height):
+    """1 or 2. A two-row cell stands in a row that is not flipped, below a flipped one."""
+    if macro.height == row_height:
+        return 1
+    if macro.height != 2 * row_height:
+        raise TilerError(f"row {number}: {entry.cell} is {macro.height / DEF_UNITS} um high, "
+                         f"not one or two rows of {slice.ROW_HEIGHT} um")
+    cell = f"{entry.instance} ({entry.cell}) is two rows high"
+    if block.rows[number].flip:
+        raise TilerError(f"row {number}: {cell}, so it stands in a row that is not flipped, and row {number} is flipped")
+    if number + 1 == len(block.rows):
+        raise TilerError(f"row {number}: {cell}, and row {number} is the last row, so no row above takes its upper half")
+    if not block.rows[number + 1].flip:
+        raise TilerError(f"row {number + 1} must be flipped to take the upper half of {entry.instance} ({entry.cell}) "
+                         f"from row {number}")
+    return 2
+
+
 def tile(block, macros, pitch, track_pitches=None, via=None):
     """Places BLOCK with MACROS (name: Macro) in a die of block.pad_pitches x PITCH um."""
     site_width, row_height = nm(slice.SITE_WIDTH), nm(slice.ROW_HEIGHT)
@@ -336,13 +353,14 @@ def tile(block, macros, pitch, track_pitches=None, via=None):
     height = 2 * block.margin + len(block.rows) * row_height
 
     rows, placed, names = [], [], set()
-    runs = []                     # (row, [Placed]) of abutted CML cells
+    # (first site, end site, Placed) of each row: its own cells, and the two-row cells from the row below
+    occupied = [[] for _ in block.rows]
     for number, row in enumerate(block.rows):
         y = block.margin + number * row_height
         orient = "FS" if row.flip else "N"
         rows.append((f"ROW_{number}", y, orient))
+        below = list(occupied[number])
         end = 0
-        last = None
         for entry in row.entries:
             if entry.instance in names:
                 raise TilerError(f"instance {entry.instance} is placed twice")
@@ -350,9 +368,7 @@ def tile(block, macros, pitch, track_pitches=None, via=None):
             if entry.cell not in macros:
                 raise TilerError(f"row {number}: no LEF of cell {entry.cell} ({entry.instance})")
             macro = macros[entry.cell]
-            if macro.height != row_height:
-                raise TilerError(f"row {number}: {entry.cell} is {macro.height / DEF_UNITS} um high, "
-                                 f"not one row of {slice.ROW_HEIGHT} um")
+            rows_high = _rows_high(block, number, entry, macro, row_height)
             if macro.width % site_width:
                 raise TilerError(f"row {number}: {entry.cell} is {macro.width / DEF_UNITS} um wide, "
                                  f"not a whole number of {slice.SITE_WIDTH} um sites")
@@ -364,26 +380,52 @@ def tile(block, macros, pitch, track_pitches=None, via=None):
             if start + sites > row_sites:
                 raise TilerError(f"row {number} is over-full: {entry.instance} ends at site {start + sites}, "
                                  f"and the row holds {row_sites} sites")
+            for first, stop, tall in below:
+                if start < stop and first < start + sites:
+                    raise TilerError(f"row {number}: {entry.instance} at site {start} ends at site {start + sites} "
+                                     f"and overlaps {tall.instance} ({tall.macro.name}) from row {number - 1}, "
+                                     f"which is two rows high and takes sites {first} to {stop} of row {number}")
 
             one = Placed(entry.instance, macro, start * site_width, y, orient)
             placed.append(one)
-            if macro.cml:
+            for taken_row in range(number, number + rows_high):
+                occupied[taken_row].append((start, start + sites, one))
+            end = start + sites
+        if not occupied[number]:
+            raise TilerError(f"row {number} holds no cell")
+
+    # A two-row cell's lower track joins the runs of its own row, and its upper track those of the row above
+    runs = []                     # (row, [Placed]) of abutted CML cells
+    for number, cells in enumerate(occupied):
+        end, last = 0, None
+        for start, stop, one in sorted(cells, key=lambda item: item[0]):
+            if one.macro.cml:
                 if last is not None and last.cml and start == end:
                     runs[-1][1].append(one)
                 else:
                     runs.append((number, [one]))
-            end, last = start + sites, macro
+            end, last = stop, one.macro
+    groups = _joined(runs)
 
-    spine, fed = None, []
+    spine, fed = None, set()
     if block.spine is not None:
-        spine, fed = _spine(block, rows, runs, via or read_via(kit.tech_lef_path(), SPINE_VIA))
+        spine, fed = _spine(block, rows, runs, groups, via or read_via(kit.tech_lef_path(), SPINE_VIA))
 
-    # Every other run is fed by a bias cell at its left end, through the abutted track
-    for number, cells in runs:
-        if not any(cells is run for run in fed) and cells[0].macro.name != BIAS_CELL:
+    # Every other run is fed by a bias cell at its left end, through the abutted track, or joined
+    # through a two-row cell to a run that is
+    for group in groups:
+        if fed.intersection(group):
+            continue
+        if not any(runs[index][1][0].macro.name == BIAS_CELL for index in group):
+            number, cells = runs[group[0]]
             first = cells[0]
             raise TilerError(f"row {number}: {first.instance} ({first.macro.name}) at site {first.x // site_width} "
                              f"starts a CML run that does not start at {BIAS_CELL}, and no spine lands on it")
+        biases = _biases(runs, group)
+        if len(group) > 1 and len(biases) != 1:
+            number, cells = runs[group[0]]
+            raise TilerError(f"row {number}: the CML runs that two-row cells join to the run of {cells[0].instance} "
+                             f"are fed by {len(biases)} {BIAS_CELL} ({', '.join(biases)}), not exactly one")
 
     by_name = {one.instance: one for one in placed}
     pins, taken = [], set()
@@ -407,8 +449,42 @@ def tile(block, macros, pitch, track_pitches=None, via=None):
         y, box = (0, (-half, 0, half, length)) if plan.edge == "bottom" else (height, (-half, -length, half, 0))
         pins.append(PlacedPin(plan.name, plan.direction, plan.layer, x, y, box))
 
+    sites = tuple(tuple((start, stop, one.instance) for start, stop, one in sorted(cells, key=lambda item: item[0]))
+                  for cells in occupied)
     return Floorplan(block.design, width, height, site_width, row_sites, tuple(rows), tuple(placed), tuple(pins),
-                     spine)
+                     spine, sites)
+
+
+def _joined(runs):
+    """Indexes of RUNS in groups that share a two-row cell, each group and its members in run order."""
+    parent = list(range(len(runs)))
+
+    def root(index):
+        while parent[index] != index:
+            index = parent[index]
+        return index
+
+    seen = {}
+    for index, (_, cells) in enumerate(runs):
+        for one in cells:
+            if one.instance in seen:
+                parent[root(index)] = root(seen[one.instance])
+            else:
+                seen[one.instance] = index
+    groups = {}
+    for index in range(len(runs)):
+        groups.setdefault(root(index), []).append(index)
+    return sorted(groups.values())
+
+
+def _instances(runs, indexes):
+    # a two-row cell stands in two runs, and is named once
+    return list(dict.fromkeys(one.instance for index in indexes for one in runs[index][1]))
+
+
+def _biases(runs, indexes):
+    return list(dict.fromkeys(one.instance for index in indexes for one in runs[index][1]
+                              if one.macro.name == BIAS_CELL))
 
 
 def _track_shapes(one):
@@ -438,8 +514,9 @@ def _covered(box, shapes):
     return False
 
 
-def _spine(block, rows, runs, via):
-    """Lands the spine on one CML run of every row, and checks that one bias cell feeds it."""
+def _spine(block, rows, runs, groups, via):
+    """Lands the spine on one CML run of every row, and checks that one bias cell feeds it and
+    every run joined to it. Gives the spine and the indexes of those runs."""
     x = block.spine
     where = f"the spine at x = {x / DEF_UNITS} um"
     for layer in (slice.BIAS_LAYER, SPINE_LAYER):
@@ -456,23 +533,23 @@ def _spine(block, rows, runs, via):
     for number, (_, y, _) in enumerate(rows):
         centre = y + nm(slice.BIAS_CENTRE)
         box = (x + left, centre + bottom, x + right, centre + top)
-        under = [cells for row, cells in runs
+        under = [index for index, (row, cells) in enumerate(runs)
                  if row == number and _covered(box, [shape for one in cells for shape in _track_shapes(one)])]
         if not under:
             raise TilerError(f"row {number}: no CML run lies under {where}; the {via.name} needs the VBN track "
                              f"on {slice.BIAS_LAYER} from x = {box[0] / DEF_UNITS} to {box[2] / DEF_UNITS} um")
         landings.append(centre)
         fed += under
+    fed += [index for group in groups if set(fed).intersection(group) for index in group if index not in fed]
 
-    biases = [one.instance for cells in fed for one in cells if one.macro.name == BIAS_CELL]
+    biases = _biases(runs, fed)
     if len(biases) != 1:
         raise TilerError(f"{where} is fed by {len(biases)} {BIAS_CELL} ({', '.join(biases) or 'none'}), "
                          f"not exactly one")
 
     metal = via.shapes[SPINE_LAYER]
-    spine = Spine(slice.BIAS_NET, x, metal[2] - metal[0], via.name, tuple(landings),
-                  tuple(one.instance for cells in fed for one in cells))
-    return spine, fed
+    spine = Spine(slice.BIAS_NET, x, metal[2] - metal[0], via.name, tuple(landings), tuple(_instances(runs, fed)))
+    return spine, set(fed)
 
 
 # DEF
@@ -542,7 +619,7 @@ def main(argv=None):
     except (TilerError, kit.KitError) as error:
         print(f"tiler: {error}", file=sys.stderr)
         return 1
-    used = sum(one.macro.width for one in plan.placed) / plan.site_width
+    used = sum(stop - start for cells in plan.sites for start, stop, _ in cells)
     spine = f", spine at x = {plan.spine.x / DEF_UNITS} um" if plan.spine else ""
     print(f"{plan.design}: {plan.width / DEF_UNITS} x {plan.height / DEF_UNITS} um, {len(plan.rows)} rows of "
           f"{plan.row_sites} sites, {len(plan.placed)} instances on {used:.0f} sites, {len(plan.pins)} pins{spine} "

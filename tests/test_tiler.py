@@ -113,7 +113,7 @@ def test_garbled_cell_lef(case, message):
 def test_read_block_of_lane():
     block = tiler.read_block(LANE)
     assert block.design == "elvane_lane"
-    assert [row.flip for row in block.rows] == [False, True, False]
+    assert [row.flip for row in block.rows] == [False, True, False, True]
 
 
 @pytest.mark.parametrize("case, message", [
@@ -165,7 +165,10 @@ def test_row_one_site_over_full(pitch):
 
 @pytest.mark.parametrize("name, message", [
     ("overlap", "inverter at site 9 overlaps the cell before, which ends at site 10"),
-    ("tall_cell", "not one row"),
+    ("tall_cell", r"tall \(test_tall\) is two rows high, and row 0 is the last row"),
+    ("three_row_cell", "test_three_rows is 11.34 um high, not one or two rows of 3.78 um"),
+    ("row_and_half_cell", "test_row_and_half is 5.67 um high, not one or two rows"),
+    ("empty_row", "row 1 holds no cell"),
     ("narrow_cell", "not a whole number"),
     ("twice", "inverter is placed twice"),
 ])
@@ -294,6 +297,156 @@ def test_spine_picks_run_under_it(name, x, fed):
     assert tile(name, spine=x).spine.instances == fed + ("row1_0", "row1_1")
 
 
+# Two-row cells
+
+def moved(block, row, instance, **changes):
+    """BLOCK with the entry INSTANCE of ROW changed."""
+    entries = tuple(dataclasses.replace(entry, **changes) if entry.instance == instance else entry
+                    for entry in block.rows[row].entries)
+    rows = list(block.rows)
+    rows[row] = dataclasses.replace(rows[row], entries=entries)
+    return dataclasses.replace(block, rows=tuple(rows))
+
+
+def flipped(block, row, flip):
+    rows = list(block.rows)
+    rows[row] = dataclasses.replace(rows[row], flip=flip)
+    return dataclasses.replace(block, rows=tuple(rows))
+
+
+def tile_block(block, spine=None):
+    if spine is not None:
+        block = dataclasses.replace(block, spine=tiler.nm(spine))
+    return tiler.tile(block, macros(block), PITCH, TRACKS)
+
+
+def test_two_row_cell_placed():
+    plan = tile("two_rows")
+    assert plan.rows == (("ROW_0", 840, "N"), ("ROW_1", 4620, "FS"))
+    places = {one.instance: (one.x, one.y, one.orient) for one in plan.placed}
+    assert places["tall"] == (4800, 840, "N")
+    assert places["buffer_1"] == (2880, 4620, "FS")
+    # buffer_1 and buffer_2 abut the two-row cell exactly in row 1
+    assert plan.sites == (((0, 10, "bias"), (10, 16, "tall"), (16, 20, "buffer")),
+                          ((6, 10, "buffer_1"), (10, 16, "tall"), (16, 20, "buffer_2")))
+    assert plan.height == 2 * 840 + 2 * 3780
+    # A at 1.34 to 1.54 um in the cell
+    assert {pin.name: pin.x for pin in plan.pins} == {"A": 6240}
+
+
+def test_write_def_with_two_row_cell(tmp_path):
+    text = tiler.write_def(tile("two_rows"), tmp_path / "two_rows.def").read_text()
+    assert "ROW ROW_0 CoreSite 0 840 N DO 20 BY 1 STEP 480 0 ;" in text
+    assert "ROW ROW_1 CoreSite 0 4620 FS DO 20 BY 1 STEP 480 0 ;" in text
+    assert "COMPONENTS 5 ;" in text
+    assert "- tall test_cml_two_rows + FIXED ( 4800 840 ) N ;" in text
+
+
+def test_command_counts_both_rows(tmp_path, capsys):
+    # 10 sites of bias and 6 of the two-row cell in row 0, and its 6 again in row 1
+    assert tiler.main([str(CASES / "block_two_rows.toml"), str(tmp_path / "out.def"), str(CELLS_LEF),
+                       "--io-lef", str(CASES / "pad_75.lef")]) == 0
+    assert "2 instances on 22 sites" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("instance, site", [("buffer_1", 7), ("buffer_2", 15)])
+def test_upper_row_overlaps_two_row_cell_by_one_site(instance, site):
+    block = moved(description("two_rows"), 1, instance, site=site)
+    with pytest.raises(TilerError, match=rf"row 1: {instance} at site {site} ends at site {site + 4} and overlaps "
+                                         r"tall \(test_cml_two_rows\) from row 0, which is two rows high and "
+                                         r"takes sites 10 to 16 of row 1"):
+        tile_block(block)
+
+
+def test_upper_row_cell_abuts_the_cell_listed_before():
+    """buffer_2 names no site, so it abuts buffer_1 at site 10, where the two-row cell stands."""
+    block = moved(description("two_rows"), 1, "buffer_2", site=None)
+    with pytest.raises(TilerError, match="buffer_2 at site 10 ends at site 14 and overlaps tall"):
+        tile_block(block)
+
+
+def test_two_row_cell_under_unflipped_row():
+    with pytest.raises(TilerError, match=r"row 1 must be flipped to take the upper half of tall \(test_cml_two_rows\) "
+                                         r"from row 0"):
+        tile_block(flipped(description("two_rows"), 1, False))
+
+
+def test_two_row_cell_in_flipped_row():
+    block = flipped(flipped(description("two_rows"), 0, True), 1, False)
+    with pytest.raises(TilerError, match=r"row 0: tall \(test_cml_two_rows\) is two rows high, so it stands in a row "
+                                         r"that is not flipped, and row 0 is flipped"):
+        tile_block(block)
+
+
+def test_two_row_cell_in_last_row():
+    with pytest.raises(TilerError, match=r"row 2: tall \(test_cml_two_rows\) is two rows high, and row 2 is the last "
+                                         r"row, so no row above takes its upper half"):
+        tile("two_rows_in_last_row")
+
+
+def test_spine_lands_on_upper_track():
+    spine = tile("two_rows_spine").spine
+    assert spine.landings == (1890, 3780 + 1890)
+    assert spine.instances == ("bias", "tall", "buffer")
+
+
+# The two-row cell spans 4.8 to 7.68 um, and row 0 is one run from 0 to 9.6 um, so the
+# upper track alone sets the limits 4.945 and 7.535 um.
+@pytest.mark.parametrize("x", [4.945, 7.535])
+def test_spine_within_upper_track(x):
+    assert tile("two_rows_spine", spine=x).spine.landings == (1890, 5670)
+
+
+@pytest.mark.parametrize("x", [4.94, 7.54])
+def test_spine_past_upper_track(x):
+    with pytest.raises(TilerError, match=re.escape(f"row 1: no CML run lies under the spine at x = {x} um")):
+        tile("two_rows_spine", spine=x)
+
+
+def test_spine_on_two_row_cell_without_upper_track():
+    block = moved(description("two_rows_spine"), 0, "tall", cell="test_cml_two_rows_low")
+    with pytest.raises(TilerError, match="row 1: no CML run lies under the spine at x = 6.24 um"):
+        tile_block(block)
+
+
+# In row 1 the spine lands on buffer_2 at 8.64 um or on buffer_1 at 3.84 um, and the run
+# reaches the other buffer through the two-row cell.
+@pytest.mark.parametrize("x", [8.64, 3.84])
+def test_run_continues_across_two_row_cell(x):
+    assert tile("two_rows", spine=x).spine.instances == ("bias", "tall", "buffer", "buffer_1", "buffer_2")
+
+
+@pytest.mark.parametrize("spine", [None, 8.64])
+def test_run_one_site_short_of_two_row_cell(spine):
+    block = moved(description("two_rows"), 1, "buffer_1", site=5)
+    with pytest.raises(TilerError, match=r"row 1: buffer_1 \(test_cml\) at site 5 starts a CML run that does not "
+                                         r"start at elvane_bias"):
+        tile_block(block, spine)
+
+
+def test_run_fed_through_two_row_cell():
+    """Without a spine, the run of row 1 takes its bias from row 0 through the two-row cell."""
+    plan = tile("two_rows")
+    assert plan.spine is None and len(plan.placed) == 5
+
+
+def test_runs_joined_to_two_biases():
+    with pytest.raises(TilerError, match=r"the CML runs that two-row cells join to the run of bias are fed by 2 "
+                                         r"elvane_bias \(bias, bias_1\), not exactly one"):
+        tile("two_rows_two_biases")
+
+
+def test_spine_meets_second_bias_through_two_row_cell():
+    with pytest.raises(TilerError, match=r"fed by 2 elvane_bias \(bias, bias_1\), not exactly one"):
+        tile("two_rows_two_biases", spine=6.24)
+
+
+def test_two_row_cell_fed_from_above():
+    plan = tile("two_rows_fed_from_above")
+    assert plan.spine.instances == ("bias", "buffer", "buffer_1")
+    assert plan.sites[1] == ((0, 4, "buffer_1"), (7, 17, "bias_1"), (17, 23, "tall"))
+
+
 # Block pins
 
 def test_pins_line_up_with_cell_pins():
@@ -366,10 +519,16 @@ def test_lane_floorplan(tmp_path):
     # elvane_bias and one elvane_cmlbuf_2 fill 321 of the 333 sites, and two buffers 86
     assert sites["bias"] + sites["row0_buffer"] == 321
     assert sites["row1_buffer0"] + sites["row1_buffer1"] == 86
-    assert sites["row2_clock_buffer"] + sites["row2_latch"] == 160
+    # the latch is two rows high and takes sites 238 to 299 of rows 2 and 3, under the spine at 128.16 um
+    latch = next(one for one in plan.placed if one.instance == "row2_latch")
+    assert (latch.x, latch.y, latch.orient, latch.macro.height) == (238 * 480, 840 + 2 * 3780, "N", 2 * 3780)
+    assert plan.rows[2:] == (("ROW_2", 840 + 2 * 3780, "N"), ("ROW_3", 840 + 3 * 3780, "FS"))
+    assert plan.sites[2] == ((195, 238, "row2_clock_buffer"), (238, 299, "row2_latch"))
+    assert plan.sites[3] == ((238, 299, "row2_latch"),)
     assert [one.instance for one in plan.placed if one.macro.name == tiler.BIAS_CELL] == ["bias"]
-    assert plan.spine.instances == ("bias", "row0_buffer", "row1_buffer0", "row1_buffer1", "row2_latch", "row2_clock_buffer")
-    assert plan.spine.landings == (840 + 1890, 840 + 3780 + 1890, 840 + 2 * 3780 + 1890)
+    assert plan.spine.instances == ("bias", "row0_buffer", "row1_buffer0", "row1_buffer1", "row2_clock_buffer",
+                                    "row2_latch")
+    assert plan.spine.landings == tuple(840 + row * 3780 + 1890 for row in range(4))
     assert {pin.name for pin in plan.pins} == {"A", "A_N", "CLK", "CLK_N", "Y", "Y_N", "VREF", "LPBK", "LPBK_N"}
 
 
@@ -393,3 +552,34 @@ def test_lane_pins_meet_the_least_area(tmp_path):
     for pin in plan.pins:
         left, bottom, right, top = pin.box
         assert (right - left) * (top - bottom) >= kit.rule("Mn.d") * tiler.DEF_UNITS ** 2
+
+
+# The block's script refuses a two-row cell in the wrong pair of rows
+
+def route_floorplan(tmp_path, flip):
+    """route.tcl on the lane's floorplan, in a folder of its own, with rows 2 and 3 as the tiler
+    writes them or flipped the other way; gives OpenROAD's exit code and output."""
+    import os
+    import shutil
+    import subprocess
+    (tmp_path / "build" / "block").mkdir(parents=True)
+    shutil.copytree(ROOT / "blocks", tmp_path / "blocks")
+    (tmp_path / "build" / "lef").mkdir()
+    for path in (ROOT / "views" / "lef").glob("*.lef"):
+        shutil.copy(path, tmp_path / "build" / "lef")
+    floorplan = tmp_path / "build" / "block" / "elvane_lane_floorplan.def"
+    tiler.floorplan(LANE, floorplan, LANE_LEFS)
+    text = floorplan.read_text()
+    if flip:
+        text = re.sub(r"^(ROW ROW_2 CoreSite 0 \d+) N ", r"\1 FS ", text, flags=re.M)
+        text = re.sub(r"^(ROW ROW_3 CoreSite 0 \d+) FS ", r"\1 N ", text, flags=re.M)
+    floorplan.write_text(text)
+    done = subprocess.run(["openroad", "-exit", "-no_init", "blocks/elvane_lane/route.tcl"], cwd=tmp_path,
+                          capture_output=True, text=True, env=os.environ | {"FLOW_HOME": os.environ.get("FLOW_HOME", "")})
+    return done.returncode, done.stdout + done.stderr
+
+
+def test_route_refuses_a_two_row_cell_on_a_flipped_row(tmp_path):
+    code, output = route_floorplan(tmp_path, flip=True)
+    assert code != 0
+    assert "row2_latch (elvane_cmllat_2) is two rows high and must stand unflipped" in output

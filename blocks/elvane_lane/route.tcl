@@ -79,6 +79,29 @@ foreach inst [$block getInsts] {
 }
 check_placement -verbose
 
+# check_placement passes a two-row cell in a flipped row, which puts its VSS rails on VDD, so
+# each one must start on an unflipped row with a flipped row above it
+set rows {}
+foreach row [$block getRows] {
+  lappend rows [list [lindex [$row getOrigin] 1] [$row getOrient]]
+}
+set row_height [[lindex [$block getRows] 0] getSite]
+set row_height [$row_height getHeight]
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  if {[$master getHeight] == $row_height} { continue }
+  if {[$master getHeight] != 2 * $row_height} {
+    fail "[$inst getName] ([$master getName]) is neither one nor two rows high"
+  }
+  set y [lindex [$inst getOrigin] 1]
+  set lower [lsearch -inline -index 0 $rows $y]
+  set upper [lsearch -inline -index 0 $rows [expr {$y + $row_height}]]
+  if {$lower eq "" || $upper eq "" || [lindex $lower 1] ne "R0" || [lindex $upper 1] ne "MX"
+      || [$inst getOrient] ni {R0 MY}} {
+    fail "[$inst getName] ([$master getName]) is two rows high and must stand unflipped on an unflipped row below a flipped one"
+  }
+}
+
 # read_def skips a special net that the netlist lacks with no more than a warning
 set spine [check_spine $block "read_def"]
 foreach inst [$block getInsts] {
@@ -112,10 +135,12 @@ define_pdn_grid -name core -voltage_domains CORE -pins Metal5
 add_pdn_stripe -grid core -layer Metal1 -width 0.44 -followpins
 # Each pair is a VSS stripe centred on the offset and a VDD stripe 4 um to its right. The via
 # stacks land where no cell has Metal2 or Metal3 near its rails: elvane_bias has both from
-# x = 24.9 to 116.2 um, and the buffers' pins sit at 124.2 to 124.9 um and 143.4 to 145.5 um.
-# The VDD stacks put a Metal4 pad 1.43 um wide on the rail that the VBN spine crosses at
-# x = 128.16 um, so a VDD stripe's centre must stay at least 1.03 um from the spine.
-foreach offset {6 118 146} {
+# x = 24.9 to 116.2 um, the two-row latch has Metal2 near all three of its rails from 114.24
+# to 143.52 um, and the buffers' pins sit at 143.4 to 145.5 um. No stripe fits between the
+# two pairs, so the Metal1 rails carry the supply across the 136 um between them.
+# Each via stack puts a Metal4 pad 1.43 um wide on the rails that the VBN spine crosses at
+# x = 128.16 um, so a stripe's centre must stay at least 1.03 um from the spine.
+foreach offset {6 146} {
   add_pdn_stripe -grid core -layer Metal5 -width 1.6 -spacing 2.4 -pitch 8 -offset $offset -number_of_straps 1
 }
 add_pdn_connect -grid core -layers {Metal1 Metal5}

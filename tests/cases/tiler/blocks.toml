@@ -1,7 +1,7 @@
 # Block descriptions for the tiler's tests, one per table, on the cells of cells.lef.
 # With a pad pitch of 4.8 um a row holds 20 sites; elvane_bias is 10 sites, test_cml 4,
-# test_cml_long 19, test_inv 3, test_fill_1 1 and test_fill_4 4. The tests move the spine
-# of some tables to other places.
+# test_cml_long 19, test_inv 3, test_fill_1 1, test_fill_4 4 and the two-row cells 6. The
+# tests move the spine or the cells of some tables to other places.
 
 [full]
 design = "test_full"
@@ -454,3 +454,139 @@ spine = {x = -0.48}
 [[spine_below_zero.row]]
 flip = false
 cells = [{instance = "bias", cell = "elvane_bias"}]
+
+# Two-row cells
+
+# The two-row cell takes sites 10 to 16 of both rows, from 4.8 to 7.68 um, and the buffers
+# of row 1 abut it on either side, so its upper track joins them into one run.
+[two_rows]
+design = "test_two_rows"
+pad_pitches = 2
+margin = 0.84
+[[two_rows.row]]
+flip = false
+cells = [
+    {instance = "bias", cell = "elvane_bias"},
+    {instance = "tall", cell = "test_cml_two_rows"},
+    {instance = "buffer", cell = "test_cml"},
+]
+[[two_rows.row]]
+flip = true
+cells = [
+    {instance = "buffer_1", cell = "test_cml", site = 6},
+    {instance = "buffer_2", cell = "test_cml", site = 16},
+]
+[[two_rows.pin]]
+name = "A"
+direction = "input"
+edge = "top"
+layer = "Metal2"
+at = "tall/A"
+
+# row 1 holds nothing but the two-row cell's upper half
+[two_rows_spine]
+design = "test_two_rows"
+pad_pitches = 2
+margin = 0.0
+spine = {x = 6.24}
+[[two_rows_spine.row]]
+flip = false
+cells = [
+    {instance = "bias", cell = "elvane_bias"},
+    {instance = "tall", cell = "test_cml_two_rows"},
+    {instance = "buffer", cell = "test_cml"},
+]
+[[two_rows_spine.row]]
+flip = true
+cells = []
+
+[two_rows_in_last_row]
+design = "test_two_rows"
+pad_pitches = 2
+margin = 0.0
+[[two_rows_in_last_row.row]]
+flip = false
+cells = [{instance = "bias", cell = "elvane_bias"}]
+[[two_rows_in_last_row.row]]
+flip = true
+cells = [{instance = "inverter", cell = "test_inv"}]
+[[two_rows_in_last_row.row]]
+flip = false
+cells = [
+    {instance = "bias_2", cell = "elvane_bias"},
+    {instance = "tall", cell = "test_cml_two_rows"},
+]
+
+# a second bias cell in row 1 abuts the two-row cell, whose tracks join it to the first
+[two_rows_two_biases]
+design = "test_two_rows"
+pad_pitches = 2
+margin = 0.0
+[[two_rows_two_biases.row]]
+flip = false
+cells = [
+    {instance = "bias", cell = "elvane_bias"},
+    {instance = "tall", cell = "test_cml_two_rows"},
+    {instance = "buffer", cell = "test_cml"},
+]
+[[two_rows_two_biases.row]]
+flip = true
+cells = [{instance = "bias_1", cell = "elvane_bias"}]
+
+# The two-row cell starts no run of row 0 with a bias cell, and the spine lands elsewhere;
+# bias_1 in row 1 feeds it through its upper track.
+[two_rows_fed_from_above]
+design = "test_two_rows"
+pad_pitches = 4
+margin = 0.0
+spine = {x = 1.2}
+[[two_rows_fed_from_above.row]]
+flip = false
+cells = [
+    {instance = "bias", cell = "elvane_bias"},
+    {instance = "buffer", cell = "test_cml"},
+    {instance = "inverter", cell = "test_inv"},
+    {instance = "tall", cell = "test_cml_two_rows"},
+]
+[[two_rows_fed_from_above.row]]
+flip = true
+cells = [
+    {instance = "buffer_1", cell = "test_cml"},
+    {instance = "bias_1", cell = "elvane_bias", site = 7},
+]
+
+[three_row_cell]
+design = "test_tall"
+pad_pitches = 2
+margin = 0.0
+[[three_row_cell.row]]
+flip = false
+cells = [{instance = "tall", cell = "test_three_rows"}]
+[[three_row_cell.row]]
+flip = true
+cells = []
+[[three_row_cell.row]]
+flip = false
+cells = []
+
+[row_and_half_cell]
+design = "test_tall"
+pad_pitches = 2
+margin = 0.0
+[[row_and_half_cell.row]]
+flip = false
+cells = [{instance = "tall", cell = "test_row_and_half"}]
+[[row_and_half_cell.row]]
+flip = true
+cells = []
+
+[empty_row]
+design = "test_rows"
+pad_pitches = 2
+margin = 0.0
+[[empty_row.row]]
+flip = false
+cells = [{instance = "bias", cell = "elvane_bias"}]
+[[empty_row.row]]
+flip = true
+cells = []

@@ -84,6 +84,7 @@ MACRO test_fill_4
   SITE CoreSite ;
 END test_fill_4
 
+# two rows high, with no bias track
 MACRO test_tall
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
@@ -172,5 +173,60 @@ MACRO test_cml_thin
     END
   END VBN
 END test_cml_thin
+
+# a CML cell two rows high and 6 sites wide, with a bias track on the middle line of each row
+MACRO test_cml_two_rows
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.880 BY 7.560 ;
+  SITE CoreSite ;
+  PIN VBN
+    DIRECTION INPUT ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 1.740 2.880 2.040 ;
+    END
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 5.520 2.880 5.820 ;
+    END
+  END VBN
+  PIN A
+    DIRECTION INPUT ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.340 4.500 1.540 5.200 ;
+    END
+  END A
+END test_cml_two_rows
+
+# the same with a bias track in its lower row only
+MACRO test_cml_two_rows_low
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.880 BY 7.560 ;
+  SITE CoreSite ;
+  PIN VBN
+    DIRECTION INPUT ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 1.740 2.880 2.040 ;
+    END
+  END VBN
+END test_cml_two_rows_low
+
+MACRO test_three_rows
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.960 BY 11.340 ;
+  SITE CoreSite ;
+END test_three_rows
+
+MACRO test_row_and_half
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.960 BY 5.670 ;
+  SITE CoreSite ;
+END test_row_and_half
 
 END LIBRARY
