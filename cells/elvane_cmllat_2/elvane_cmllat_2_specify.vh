@@ -4,18 +4,18 @@
 // Define ELVANE_SLOW for the slow corner.
 specify
 `ifdef ELVANE_SLOW
-    (posedge CLK => (Q : D)) = (0.142, 0.166);
-    (D => Q) = (0.106, 0.095);
-    (posedge CLK => (Q_N : D)) = (0.143, 0.169);
-    (D => Q_N) = (0.108, 0.097);
-    $width(posedge CLK, 0.108);
-    $setuphold(negedge CLK, D, 0.077, 0.045);
+    (posedge CLK => (Q : D)) = (0.131, 0.146);
+    (D => Q) = (0.089, 0.081);
+    (posedge CLK => (Q_N : D)) = (0.131, 0.147);
+    (D => Q_N) = (0.089, 0.081);
+    $width(posedge CLK, 0.118);
+    $setuphold(negedge CLK, D, 0.066, 0.046);
 `else
-    (posedge CLK => (Q : D)) = (0.127, 0.149);
-    (D => Q) = (0.096, 0.083);
-    (posedge CLK => (Q_N : D)) = (0.129, 0.152);
-    (D => Q_N) = (0.098, 0.085);
-    $width(posedge CLK, 0.101);
-    $setuphold(negedge CLK, D, 0.070, 0.040);
+    (posedge CLK => (Q : D)) = (0.117, 0.131);
+    (D => Q) = (0.081, 0.071);
+    (posedge CLK => (Q_N : D)) = (0.117, 0.132);
+    (D => Q_N) = (0.081, 0.071);
+    $width(posedge CLK, 0.110);
+    $setuphold(negedge CLK, D, 0.061, 0.040);
 `endif
 endspecify
