@@ -607,10 +607,17 @@ in ``tests/cases/review/latch`` (its README names the deck and the variants).
        about 20 fF of wiring each and the next cell's input through 1.5 kohm. A flip-flop
        of two latches at the lane's 2.5 GHz clock and the divider's 2.5 GHz row are not
        reachable with this cell.
-     - None yet. The lane (step 6) and the divider (step 7) need a faster latch: less
-       load on the outputs, a smaller hold pair with another cure for S1, or lower load
-       resistance at a larger tail. The pending list holds the finding.
-     - ``plan:review:S2`` in the pending list; cmldiv_fmax and lane_hot stay pending.
+     - Partly fixed. The latch is redrawn two rows high with a 12.8 um hold pair and an
+       unequal clock pair (Changes to the plan, section Two-row CML cells, a faster latch
+       and the divider's figure). On its extraction at ss 1.08 V 125 C CLK to Q at the
+       worse single output is 150 ps (165 ps landed) and the divider of two latches, judged
+       as the specification defines it, reaches 2.54 GHz (2.35 GHz landed), short of the
+       2.9 GHz that the lane's flip-flop and the divider's row want with margin. The hold
+       pair's width is set by S1 at tt res_bcs 125 C, and each output still carries about
+       13 fF of wiring, about half of it the drains' coupling to their own sources.
+     - ``tests/cases/review/latch/speed.py`` (the variants and the drawn cell), the
+       latch's measured table; ``plan:review:S2`` stays in the pending list with these
+       figures.
    * - S3
      - medium
      - The locked swing row takes one figure, and the latch's least swing is not its
@@ -630,3 +637,157 @@ in ``tests/cases/review/latch`` (its README names the deck and the variants).
      - ``tests/test_tiler.py`` (the least length, a margin 0.01 um short, and every pin
        of the lane), and signoff's routed drc.
 
+
+Review of the two-row cells and the faster latch
+------------------------------------------------
+
+The change for two-row CML cells, the redrawn latch and the divider's figure (Changes to the
+plan, section Two-row CML cells, a faster latch and the divider's figure) was given, with the
+requirements and the plan only, to a fresh reviewer before the latch was drawn. It worked cases
+on the landed netlists, on a schematic of the planned sizes and on an early extraction of the
+two-row latch. Its decks and scripts are under ``tests/cases/review/twocell``, and their README
+names the one behind each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 32 18
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - high
+     - The drawn two-row latch carries 15.4 and 16.5 fF of wiring on its outputs, not the
+       8 fF that the plan assumed, and its divider gives 2.44 GHz at ss 1.08 V 125 C
+       (``procedure.py``), short of the binding 2.5 GHz and of the 2.875 GHz that the
+       sizing rule asks. The planned sizes with 8 fF give 2.72 GHz.
+     - Partly fixed. The outputs' runs were redrawn away from their sources and the
+       Metal3 straps taken out of the upper band, for 12.3 fF on each output, and the
+       divider reaches 2.54 GHz on the extraction. The rest is finding S2, which stays open.
+     - ``tests/cases/review/latch/speed.py`` on the drawn extraction, the measured table,
+       ``plan:review:S2``.
+   * - T2
+     - high
+     - A DC operating point with the clock stopped reads 0 mV between Q and Q_N at both
+       CI corners, with or without nodesets: ngspice lands on the metastable point. With a
+       zero floor the search climbs to where four samples alternate and sixteen do not, and
+       every confirmation fails (``run_floor.py``).
+     - The divider's level comes from a run with the clock stopped started from the deck's
+       .ic, whose settled nodes become nodesets of the operating point. A level under 0.1 V
+       is an error, and so is a run that does not start near it.
+     - ``tests/test_divider.py`` (the level just clear of 0.1 V and just under it, either
+       sign, and a stand-in latch that never holds, which must fail).
+   * - T3
+     - medium
+     - A sample taken at the largest magnitude between two closings of the second latch
+       holds the old and the new level for half a span each, so at low clock rates its sign
+       hangs on a millivolt: the drawn latch divides at 0.25 GHz, and every sample reads
+       +294 mV (``run_low_sweep.py``).
+     - The sample is the output where the clock at the latches falls, where the second
+       latch opens and has held its value for half a period.
+     - ``tests/test_divider.py`` (samples at the interpolated crossings, not at the
+       output's largest values) and the search on the schematics against long runs whose
+       crossings numpy counts.
+   * - T4
+     - medium
+     - Two periods of settling are too few near the toggle rate: the first judged sample of
+       the drawn latch at 2.50 GHz is -121 mV, and its settled samples at least 151 mV
+       (``run_settling.py``). Runs counted in periods held fewer samples than meant
+       (``windows.py``).
+     - Four samples are left to settle, and a run lasts as many periods as it needs
+       samples, less half a period, since the clock falls at its start.
+     - ``tests/test_divider.py`` (cases of eight samples, and one short of them).
+   * - T5
+     - medium
+     - The planned search costs 92 s of CPU time on the landed model against the old deck's
+       82 s, and more with step-downs (``old_bench_cost.py``, ``procedure.py``), while the
+       latch's table was to be cut to half.
+     - The deck holds no reference latch, the search runs in one ngspice process with a
+       time step of a twelfth of the period, and make runs the characterisation steps side
+       by side on one budget of cores.
+     - The latch's table on two workers: 2,750 s of CPU time for the one-row cell with the
+       earlier deck, 504 s for the redrawn cell with the new search (closing note of issue 13).
+   * - T6
+     - medium
+     - The redraw does not close the swing budget: the held swing at tt res_bcs 125 C is
+       275.6 mV, and 264.1 mV with VREF 2.5% low, and the largest swing 329.2 mV with VREF
+       2.5% high (``run_swing.py``).
+     - None in this issue. It is DR12, which the bias repair covers.
+     - ``plan:review:DR12``.
+   * - T7
+     - low
+     - OpenROAD's check_placement passes a two-row cell in a flipped row, whose VSS rails
+       then lie on VDD, and its detailed placement moves one into such a row
+       (``tworow_rows.tcl``).
+     - The tiler writes every cell FIXED, and the block's script refuses a two-row cell
+       that does not stand unflipped on an unflipped row below a flipped one.
+     - ``make block``, whose script fails on such a placement, and the tiler's tests of the
+       two-row rule.
+
+The reviewer found sound: a two-row cell drawn to the stated figures beside all 84 kit
+cells in both rows and both flips, and diagonally above and below, with no NW.d, NW.b or
+EXTB.c violation (``abutment.py``, with a self-test that does see violations when the
+figures are loosened); the row order OpenROAD gives; the 95% tail rule at ss -40 C (least
+96.34%); the swing rows at nominal VREF; and the equal clock loading in the divider and the
+flip-flop. It did not check the spine's landing, the join of the two VBN tracks, mismatch or
+the ff corner, nor how the budget of cores is built.
+
+Rows of the architecture's third review
+---------------------------------------
+
+The architecture's design review gained DR10 to DR14 when the plan was changed for two-row
+cells, the divider's figure, the bias cell's power and VREF window, and the kit's diode
+model in transients. Each row names the issue that covers it, and stays on the pending list
+until it is covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 32 18
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR10
+     - high
+     - A 150 uA budget for elvane_bias with a full-size replica: the replica alone carries
+       179 to 231 uA over the corners, beside 98 uA of reference and 101 uA of copy.
+     - The replica is scaled down by finger count and the other branches take about 15 uA
+       each.
+     - The bias repair (issue 16), pending.
+   * - DR11
+     - high
+     - A clock common mode lowered by a common resistor, with the replica following it, runs
+       every unshifted cell on the lane's one VBN hot: 247 uA and 330 mV in the buffer at ss,
+       res_bcs, -40 C with the clock 0.1 V down.
+     - The clock stays at the CML level, and the latch gets its speed from less load on its
+       outputs. The redrawn latch takes CLK and CLK_N at the CML level.
+     - The latch's swing rows and its measured table, res_bcs included: the tail keeps
+       96.3 to 99.0% of its settled current and every tail stays within 186 to 236 uA
+       (``tests/cases/review/latch/speed.py`` on the drawn cell, and the table).
+   * - DR12
+     - high
+     - Swing follows VREF, so with a bandgap 2.5% low the landed latch's held swing at
+       res_bcs, 125 C falls from 273.6 to 267 mV.
+     - A swing budget in the plan, each cell's share on its page, and a replica that sees the
+       steering loss.
+     - The bias repair (issue 16), pending. The redrawn latch holds 275.6 mV at nominal VREF
+       and 264.1 mV with VREF 2.5% low (finding T6 below).
+   * - DR13
+     - medium
+     - The divider's figure judged over 16 settled periods at every bisection step, with a
+       second run for its reference, costs two to five times today's search.
+     - The floor is half of the latch's settled DC swing, with no second run; the bisection
+       judges a short window, and one run of 16 periods confirms the final figure.
+     - ``elvane/divider.py`` and its tests, the latch's measured table and its cost in the
+       closing note of issue 13.
+   * - DR14
+     - medium
+     - The note that the kit's dantenna stalls once reverse biased would list the lane's hot
+       row as unmet for a cause that does not apply; only ramps that start near 0 V stall.
+     - The note is corrected; the lane bench starts from its DC point and the clamp holds
+       no dantenna.
+     - The clamp's dantenna decks (issue 14) and the lane bench (step 6), pending.

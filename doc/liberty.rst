@@ -70,7 +70,8 @@ The latch
 elvane_cmllat_2 is in the same files. Liberty describes it with a ``latch (IQ, IQN)`` group
 whose data is D and whose enable is CLK, so Q is IQ, Q_N is IQN and CLK is marked as the clock.
 D_N and CLK_N always switch with their partners, so they have a capacitance and no arc, and STA
-does not time those two nets.
+does not time those two nets. Since the latch was redrawn on two rows its clock devices differ
+(10.4 um on CLK, 15.2 um on CLK_N), and so do the two clock pins' capacitances.
 
 ============  =================  =======================  ===============================================
 Entry         Pins               timing_type              Conditions

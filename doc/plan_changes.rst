@@ -244,3 +244,163 @@ rails where neither cell has Metal2 or Metal3 near its rails.
 
 A signal pin that lies under the bias track cannot take a Via2. Each output of
 elvane_cmlbuf_2 therefore has a second pin shape on its own wiring above the track.
+
+Two-row CML cells, a faster latch and the divider's figure
+----------------------------------------------------------
+
+This replaces the slice height in section The slice, the latch's sizes in section Process
+and operating conditions, the divider's row in section Specification rows, and the worker
+pool in section Build. It answers finding S2 of the design review, in part.
+
+**Why the latch is slow.** On its extraction the landed elvane_cmllat_2 carries about
+95 fF on each output at ss 1.08 V 125 C: about 20 fF of wiring along its 56 um band, 31 fF
+of the 16 um hold pair's gates, 19 fF of the next buffer's input and the rest in drains.
+With 1.65 kohm loads at res_wcs that is an output time constant of about 155 ps.
+
+**What we tried.** The ways were run with ``tests/cases/review/latch/speed.py``: the latch's
+schematic with its wiring and inner-node capacitance lumped onto each net, between the
+extracted buffers and bias cell, in the latch bench of the landed cell and in a divider of
+two latches judged as described below. The lumped schematic of the landed cell reads the
+divider 8% faster than its extraction does (2.54 against 2.35 GHz at ss 125 C), because
+the extraction's couplings between nets act as Miller capacitance.
+
+.. list-table:: Lumped schematics at ss 1.08 V 125 C, held swing at tt res_bcs 125 C
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Variant (wiring on each output)
+     - Held swing (mV)
+     - CLK to Q (ps)
+     - Divider (GHz)
+   * - landed sizes (extracted wiring, about 20 fF)
+     - 273.6
+     - 160
+     - 2.54
+   * - landed sizes, half the wiring
+     - 273.6
+     - 146
+     - 2.89
+   * - hold pair 8 um, clock pair 8.8 um (8 fF)
+     - lost
+     - 99
+     - 2.03
+   * - hold pair 9.6 um, clock pair 8.8 um (8 fF)
+     - 185
+     - 109
+     - 3.12
+   * - hold pair 11.2 um, clock 7.2 and 15.2 um (8 fF)
+     - 275.6
+     - 133
+     - 2.95
+   * - hold pair 12.8 um, clock 10.4 and 12 um (8 fF)
+     - 263.9
+     - 128
+     - 3.12
+   * - hold pair 12.8 um, clock 10.4 and 15.2 um (8 fF)
+     - 275.6
+     - 133
+     - 3.01
+   * - the same with 4 fF
+     - 275.6
+     - 128
+     - 3.17
+
+A narrower hold pair is much faster, but below about 12 um it loses the held swing against
+D at 125 C, which is S1: the off clock device sees one hold-pair VGS less 0.3 V at its gate,
+and its leakage steers through the track pair as D says. With that leakage removed in the
+schematic, the off device's gate driven far below its source while the cell holds, the 9.6 um
+pair holds 290 mV, so the hold pair's own gain is not the limit. Cures for the
+leakage were tried and fail. Clock or hold devices at L = 0.2 to 0.25 um are worse, because
+the kit's models give the longer device a lower threshold, and an off device at
+L = 0.2 um leaks four times as much. A clock-gated device from VDD into TRACK only shares
+the leakage with the track pair by width, and leaks in the transparent state in turn,
+which costs up to 30 mV of transparent swing for 20 mV of held swing. The off clock device
+as a stack of two needs four times the gate on CLK and costs 50 ps of CLK to Q. An unequal
+clock pair, the hold side wide and the track side narrow, raises the tail node while the
+cell holds and buys about 10 mV of held swing for a few percent of speed.
+
+The latch is therefore redrawn with a track pair of 8 um (10 fingers), a hold pair of
+12.8 um (16 fingers), a track-side clock device of 10.4 um (13 fingers), a hold-side clock
+device of 15.2 um (19 fingers) and the tail as before. The clock pins are no longer equal:
+CLK carries 10.4 um of gate and CLK_N 15.2 um. In the divider and in a flip-flop each clock
+line carries one of each.
+
+**Two-row cells.** A CML cell may be two CoreSite rows high, 7.56 um. It is drawn as a
+flipped pair of kit rows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Two-row value
+   * - Rails
+     - VSS on Metal1 centred on y = 0 and y = 7.56 um, VDD on Metal1 centred on
+       y = 3.78 um, each 0.44 um wide across the whole cell; substrate ties under both
+       VSS rails and an NWell tie under VDD
+   * - NWell
+     - from y = 1.75 um to y = 5.81 um, 0.24 um past each side edge
+   * - N+ Activ
+     - below y = 1.44 um or above y = 6.12 um, and within 0.55 um of a side edge below
+       y = 1.28 um or above y = 6.28 um
+   * - EXTBlock
+     - 0.61 um from each side edge and 0.49 um from each VSS edge
+   * - Bias track
+     - VBN on Metal3, 0.30 um wide, centred on y = 1.89 um and on y = 5.67 um, across
+       the whole cell, both tracks joined inside the cell
+   * - LEF
+     - SIZE of the width by 7.56 um on CoreSite, SYMMETRY X Y, CLASS CORE
+
+Every figure is that of a one-row cell mirrored about y = 3.78 um, so a single-row
+Elvane cell or kit cell abuts the two-row cell in either row, the lower one unflipped and
+the upper one flipped. The tiler places a two-row cell in a row that is not flipped,
+and the same sites of the row above must be flipped and free. It takes the cell's two
+VBN tracks as part of the CML runs of both rows. signoff's abutment check lays the
+two-row cells beside each other and beside stacked one-row cells. The block's script
+refuses a two-row cell that does not stand on an unflipped row below a flipped one,
+because OpenROAD's check_placement passes one in a flipped row. The routed block gains a
+fourth row for the latch's upper half. The latch stands under the VBN spine beside its clock
+buffer, and the power stripes keep to the two ends of the block, clear of the latch's rails.
+
+**The drawn latch.** The upper row holds XM4 at the left end, the track pair in the middle
+sharing a TRACK column and XM3 at the right end, each ending on its source, so each output's
+drains form one Metal2 run along the row. The lower row holds the clock devices either side
+of the tail. The loads lie in the NWell above the middle rail, and the cross-coupling, the
+clock runs and HOLD's link between the hold devices cross the middle of the cell on
+Metal3. The cell is 29.28 um by 7.56 um (221.4 um2). Each output carries 12.3 fF of wiring
+(19.1 and 20.1 fF landed), about half of it the drains' coupling to their own sources,
+which the band's alternating columns set. On the extraction at ss 1.08 V 125 C
+(``tests/cases/review/latch/speed.py`` with the drawn netlist) the held swing is 275.6 mV
+at tt res_bcs 125 C, CLK to Q at the worse single output 150 ps and the divider 2.54 GHz
+(165 ps and 2.35 GHz landed). With every wiring capacitance of the extraction removed the
+same devices reach 3.26 GHz, and with only the outputs' removed 3.01 GHz, so the 2.9 GHz
+that the lane wants with margin needs the outputs' wiring under about 4 fF, or a hold pair
+that S1 does not allow. S2 stays open with these figures.
+
+**The divider's figure.** The measured table's fmax_ghz follows the specification's row
+cmldiv_fmax. Two latches on opposite clock phases, the second's output fed back crossed,
+are driven from one elvane_cmlbuf_2, and the second latch drives one more. A run at clock
+frequency f is judged on one sample a clock period: V(Q) - V(Q_N) of the divider's output
+where the clock at the latches falls, which is where the second latch opens and its output
+has held for half a period. After four samples left to settle, the samples must alternate
+in sign and each must differ from the one before by at least half of the full swing, twice
+the output latch's differential level with the clock stopped. The search is a bisection on
+a log scale from 0.5 to 12 GHz in 7 steps, the last 2.5% wide, each step judging four
+samples. The figure found is then run once with 16 samples judged. If that run fails, the
+figure steps down by one step of the bisection and is run again, at most four times, and a
+figure still unconfirmed is an error. The landed latch gives 2.35 GHz by this measure at ss
+125 C on its extraction, against 2.49 GHz by counting cycles alone.
+
+**Cost.** The divider deck holds no reference latch of its own. The search runs in one
+ngspice process, with the longest time step a twelfth of the clock period, and its judgement
+is made in Python from the waveform, so that the judge has tests of its own. Every ngspice
+run of the project takes a slot of one shared budget of cores before it starts, and make
+runs independent steps side by side, so that the tables, Liberty and the tests together
+never start more simulations than there are cores. On two workers the latch's measured table
+took 2,750 s of CPU time for the one-row cell with the earlier deck, 848 s for the same netlists
+with the new search before the review moved its sample and settling, and 504 s for the redrawn
+cell with the search as described here.
+
+The review of this change (T1 to T7 in the design review) moved the divider's sample from
+the output's largest magnitude to the falling clock crossing, and its settling from two
+samples to four.

@@ -3,8 +3,9 @@ The slice
 
 Every Elvane row cell is drawn on the kit's own standard-cell site, so that it abuts
 sg13g2_stdcell cells and OpenROAD places and routes it with the stock ihp-sg13g2 platform.
-A cell is one row high, its width is a whole number of sites, and it carries the same
-supply rails and NWell as the kit's cells. On top of that it carries one thing the kit
+A cell is one row high, or two for a CML cell whose outputs would otherwise run too long,
+its width is a whole number of sites, and it carries the same supply rails and NWell as the
+kit's cells. On top of that it carries one thing the kit
 cells lack, the VBN bias track on Metal3, which joins a row of CML cells by abutment.
 
 The values below are held in ``elvane/slice.py`` (micrometres, origin at the cell's
@@ -75,6 +76,43 @@ rule deck.
 Outside the 0.55 um side band, N+ Activ only has to keep NW.d from the cell's own NWell,
 which puts it below y = 1.44 um. The bias track lies halfway between the Metal3 tracks at
 y = 1.68 um and y = 2.10 um, so the router loses both of those tracks over an Elvane cell.
+
+Two-row cells
+-------------
+
+A two-row cell is a flipped pair of one-row slices sharing the VDD rail. Every figure is the
+one-row figure mirrored about y = 3.78 um, so a one-row Elvane cell or kit cell abuts it in
+either row, the lower one unflipped and the upper one flipped. The values are given by
+``elvane.slice.frame(2)``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Two-row value
+   * - Cell height
+     - 7.56 um, SIZE of the width by 7.56 um on CoreSite in the LEF, SYMMETRY X Y
+   * - Rails
+     - VSS on Metal1 centred on y = 0 and y = 7.56 um, VDD centred on y = 3.78 um, each
+       0.44 um wide across the whole cell; substrate ties under both VSS rails, an NWell tie
+       under VDD
+   * - NWell
+     - from y = 1.75 um to y = 5.81 um, 0.24 um past each side edge
+   * - N+ Activ
+     - below y = 1.44 um or above y = 6.12 um, and within 0.55 um of a side edge below
+       y = 1.28 um or above y = 6.28 um
+   * - EXTBlock
+     - 0.61 um from each side edge and 0.49 um from each VSS edge
+   * - Bias track
+     - VBN on Metal3, 0.30 um wide, centred on y = 1.89 um and y = 5.67 um, across the
+       whole cell, the two joined inside the cell
+
+The two VSS rails are joined by the level above, as the rails of every row are, and
+extraction sees them joined through the substrate. The tiler places a two-row cell in a row
+that is not flipped and takes the same sites of the flipped row above, and each of the
+cell's bias tracks belongs to the CML run of its own row. signoff's abutment check lays the
+two-row cells side by side and beside stacked one-row cells, the upper one flipped.
 
 Example
 -------

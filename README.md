@@ -2,7 +2,7 @@
 
 Elvane is a Python generator of current-mode logic (CML) and ESD protection cells for the IHP SG13G2 process, and of the receiver lane that sits between a pair of sg13g2_io pads and the first CML stage. Every cell is generated from a CDL schematic written as source, signed off with the `signoff` command, characterised on its extracted netlist with our own ngspice runs, and shipped with LEF, Verilog and Liberty views, a measured table and a one-page datasheet.
 
-The library is being built in the order of the architecture. Today it contains the secondary-protection block `elvane_secprot` and three row cells: the bias cell `elvane_bias`, the CML buffer `elvane_cmlbuf_2` and the CML D-latch `elvane_cmllat_2`. Row cells are drawn on the kit's CoreSite with its rails and well plan, and carry the VBN bias track on Metal3, which joins a CML row by abutment (see `doc/slice.rst`). The CML row cells have a Liberty file at each CI corner (`views/lib/`, see `doc/liberty.rst`), and their Verilog models take their delays from it. OpenROAD routes the first block that uses every row cell, `blocks/elvane_lane`, the seed of the lane macro, whose cells the tiler places. Everything the architecture names and that is not built yet stands in `signoff/pending`, which CI prints on every run.
+The library is being built in the order of the architecture. Today it contains the secondary-protection block `elvane_secprot` and three row cells: the bias cell `elvane_bias`, the CML buffer `elvane_cmlbuf_2` and the CML D-latch `elvane_cmllat_2`. Row cells are drawn on the kit's CoreSite with its rails and well plan, and carry the VBN bias track on Metal3, which joins a CML row by abutment (see `doc/slice.rst`). The latch is two rows high, a flipped pair of rows around a shared VDD rail with a bias track in each, and the tiler places it across a row and the flipped row above. The CML row cells have a Liberty file at each CI corner (`views/lib/`, see `doc/liberty.rst`), and their Verilog models take their delays from it. OpenROAD routes the first block that uses every row cell, `blocks/elvane_lane`, the seed of the lane macro, whose cells the tiler places. Everything the architecture names and that is not built yet stands in `signoff/pending`, which CI prints on every run.
 
 ## Getting started
 
@@ -14,6 +14,8 @@ make test     # the project's tests, then the whole flow and signoff run, as CI 
 ```
 
 Both commands create a virtual environment in `.venv` with the project's Python packages on first use, so no other set-up is needed. `make test` fails when `signoff run` ends in SIGNOFF FAIL or SIGNOFF ERROR.
+
+Independent steps run side by side, one make job for each core that make may use, and `make test` runs the tests beside the flow. Every ngspice run of the project first takes one of the build's core slots, lock files in `build/.cores` (the variable `ELVANE_CORES` names another folder), so the tables, Liberty and the tests together never run more simulations than there are cores. `taskset -c 0,1 make` keeps a build to two cores.
 
 ## Sign-off
 
