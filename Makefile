@@ -84,7 +84,7 @@ build/tables/elvane_cmlbuf_2.csv: build/extracted/elvane_bias.spice
 build/tables/elvane_bias.csv: build/extracted/elvane_cmlbuf_2.spice
 build/tables/elvane_cmllat_2.csv: build/extracted/elvane_bias.spice build/extracted/elvane_cmlbuf_2.spice
 
-# the latch's divider is searched in Python, in a session of libchar's
+# the latch's divider is searched in Python, in one ngspice process of libchar.Session
 build/tables/elvane_cmllat_2.csv: elvane/divider.py elvane/libchar.py
 
 build/tables/elvane_cmllat_2_kit.csv: build/tables/elvane_cmllat_2.csv benches/kit_dlhq_1.sp elvane/characterise.py elvane/spice.py $(VENV)/.done

@@ -875,7 +875,7 @@ class Session:
         path = spice.prepare(deck, netlists, corner, folder)
         environment = os.environ | {"PDK": spice.KIT, "OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(path.parent)}
 
-        # the session holds its core until it closes
+        # one core slot for the whole life of the process
         self.slot = contextlib.ExitStack()
         held = self.slot.enter_context(cores.slot())
         self.log = (self.folder / "run.log").open("w")

@@ -71,7 +71,6 @@ def locked(path):
     return False
 
 
-@pytest.mark.skipif(len(os.sched_getaffinity(0)) < 2, reason="needs two cores")
 @pytest.mark.parametrize("allowed", [1, 2])
 def test_two_processes_hold_at_most_their_cores(tmp_path, allowed):
     counter = tmp_path / "counter"

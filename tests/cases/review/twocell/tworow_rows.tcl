@@ -1,4 +1,4 @@
-# Rows of CoreSite and a two-row cell: where OpenROAD allows it, fixed by hand and placed by dpl
+# Rows of CoreSite and a two-row cell: where OpenROAD allows it, placed FIXED by this script and then by dpl
 set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
 set here [file dirname [info script]]
 read_lef $platform/lef/sg13g2_tech.lef
